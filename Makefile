@@ -1,0 +1,34 @@
+# ============================================================================
+# Makefile -- set-up, tables, tests and sign-off of swap-sigma
+# ============================================================================
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: setup build gmid test unit signoff clean
+
+# ---------------------------------------------------------------- set-up
+setup:
+	command -v make >/dev/null || (apt-get update && apt-get install -y make)
+	command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+
+# ---------------------------------------------------------------- build
+build: gmid
+
+gmid:
+	$(PYTHON) tools/gmid.py --out build/gmid
+
+# ---------------------------------------------------------------- tests and sign-off
+test: unit build signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
+	@echo "---- signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,288 @@
+# ============================================================================
+# measure.py -- figures from the benches' waveform files
+# ============================================================================
+"""Post-processing of the modulator benches.
+
+Each bench writes its waveforms with ngspice's wrdata (wr_singlescale and
+wr_vecnames set) into its run folder, and signoff runs one subcommand of this
+file after the deck. Every figure is printed as 'name = value'. Any missing,
+empty or garbled input raises, so the run fails rather than printing a figure.
+"""
+
+import math
+import os
+import sys
+
+import numpy as np
+
+PERIODS_SETTLE = 64
+PERIODS_MEASURED = 512
+FULL_SCALE_V = 0.8
+VREF_V = 0.4
+GAIN_A = 1.0 / 7.0            # Cs / Ci1 per half period
+EDGE_MARGIN_S = 10e-9
+
+
+class MeasureError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- input
+def read_waves(path):
+    """Columns of a wrdata file by vector name; the first is time."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no waveform file {path}")
+    with open(path) as handle:
+        header = handle.readline().split()
+        if not header:
+            raise MeasureError(f"{path} is empty")
+        rows = []
+        for number, line in enumerate(handle, start=2):
+            fields = line.split()
+            if len(fields) != len(header):
+                raise MeasureError(f"{path}:{number}: {len(fields)} fields, {len(header)} expected")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path} holds fewer than two samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: time runs backwards")
+    return {name.lower(): data[:, index] for index, name in enumerate(header)}
+
+
+def column(waves, name):
+    try:
+        return waves[name.lower()]
+    except KeyError:
+        raise MeasureError(f"no vector {name} in the waveform file") from None
+
+
+# ---------------------------------------------------------------- edges and samples
+def crossings(time, value, level, rising):
+    """Times at which value crosses level in the given direction, interpolated."""
+    above = value > level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    v0, v1 = value[index], value[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def sample(time, value, at):
+    at = np.asarray(at, dtype=float)
+    if at.size and (at.min() < time[0] or at.max() > time[-1]):
+        raise MeasureError("a sample time lies outside the run")
+    return np.interp(at, time, value)
+
+
+def half_supply(waves):
+    return 0.5 * float(np.max(column(waves, "v(vdd)")))
+
+
+# ---------------------------------------------------------------- bitstream density
+def triangular_density(bits):
+    """Density of a 0/1 bitstream on the -1..+1 scale, triangular weights."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.size < 3:
+        raise MeasureError("too few bits for a density")
+    if np.any((bits != 0) & (bits != 1)):
+        raise MeasureError("bits must be 0 or 1")
+    weights = np.bartlett(bits.size + 2)[1:-1]
+    return float(np.sum(weights * (2 * bits - 1)) / np.sum(weights))
+
+
+def error_pct(density, level):
+    """|density - level| in percent of the 0.8 V full scale (level in units of Vref)."""
+    return abs(density - level) * VREF_V / FULL_SCALE_V * 100
+
+
+def modulator_bits(waves):
+    """The measured bits: one a period, read in the middle of phase 1."""
+    time = column(waves, "time")
+    half = half_supply(waves)
+    clock = column(waves, "v(clk)")
+    reset_end = crossings(time, column(waves, "v(rst)"), half, rising=False)
+    if reset_end.size == 0:
+        raise MeasureError("reset never ends")
+    rises = crossings(time, clock, half, rising=True)
+    rises = rises[rises > reset_end[-1]]
+    if rises.size < 2:
+        raise MeasureError("the clock does not run after reset")
+    period = float(np.median(np.diff(rises)))
+    needed = PERIODS_SETTLE + PERIODS_MEASURED
+    if rises.size < needed:
+        raise MeasureError(f"{rises.size} periods after reset, {needed} needed")
+    at = rises[PERIODS_SETTLE:needed] + period / 4
+    bit = sample(time, column(waves, "v(bit)"), at)
+    return (bit > half).astype(int)
+
+
+def dc_level(waves):
+    """Applied input as a fraction of the reference, from the bench's sources."""
+    vin = float(np.mean(column(waves, "v(vin_source)")))
+    vcm = float(np.mean(column(waves, "v(vcm_source)")))
+    vref = 0.5 * float(np.mean(column(waves, "v(vrefp_source)") - column(waves, "v(vrefn_source)")))
+    if vref <= 0:
+        raise MeasureError("references are reversed or equal")
+    return vin, (vin - vcm) / vref
+
+
+# ---------------------------------------------------------------- first integrator
+def phase_ends(waves, phase):
+    """Ends of phase 1 or 2, taken 10 ns before the bench clock's edge.
+
+    Coupling through the phase generator moves out1 a few ns before the
+    switches open, and the simulator may step across the edge, so a sample at
+    the phase's own edge would be interpolated across the switching."""
+    time = column(waves, "time")
+    clock = column(waves, "v(clk)")
+    vdd = 2 * half_supply(waves)
+    if phase == "p1":
+        return crossings(time, clock, 0.9 * vdd, rising=False) - EDGE_MARGIN_S
+    if phase == "p2":
+        return crossings(time, clock, 0.1 * vdd, rising=True) - EDGE_MARGIN_S
+    raise MeasureError(f"no phase {phase}")
+
+
+def transfer_ends(waves):
+    """out1 at the end of every transfer phase after reset, in time order."""
+    ends = np.sort(np.concatenate([phase_ends(waves, "p1"), phase_ends(waves, "p2")]))
+    ends = ends[ends > reset_release(waves)]
+    return sample(column(waves, "time"), column(waves, "v(out1)"), ends)
+
+
+def settling_error_pct(fast, slow, transfers):
+    """Worst |fast - slow| over the first transfers, in percent of each step."""
+    if len(fast) < transfers + 1 or len(slow) < transfers + 1:
+        raise MeasureError("fewer transfers than the bench applies")
+    worst = 0.0
+    for index in range(1, transfers + 1):
+        step = slow[index] - slow[index - 1]
+        if abs(step) < 1e-3:
+            raise MeasureError(f"transfer {index} moves out1 by less than 1 mV")
+        worst = max(worst, abs(fast[index] - slow[index]) / abs(step) * 100)
+    return worst
+
+
+def offset_from_steps(before, after, vin_minus_vcm, gain=GAIN_A):
+    """Input-referred offset (V) from out1 at the end of phase 1 before and
+    after two periods of opposite bits (four packets of a (x + Vos))."""
+    # out1 = vcm + Vos1 - y1 in phase 1
+    step = -(after - before)
+    return step / (4 * gain) - vin_minus_vcm
+
+
+def pole_error_pct(difference):
+    """Pole error per period from the difference of two y1 trajectories."""
+    difference = np.asarray(difference, dtype=float)
+    if difference.size < 8:
+        raise MeasureError("too few periods for a pole")
+    if np.any(np.sign(difference) != np.sign(difference[0])) or np.any(difference == 0):
+        raise MeasureError("the trajectories cross")
+    periods = np.arange(difference.size)
+    slope = np.polyfit(periods, np.log(np.abs(difference)), 1)[0]
+    return (math.exp(slope) - 1) * 100
+
+
+# ---------------------------------------------------------------- subcommands
+def settled_extremes(waves, node):
+    """Lowest and highest settled value of a node over the measured periods,
+    read at the end of every phase."""
+    time = column(waves, "time")
+    rises = crossings(time, column(waves, "v(clk)"), half_supply(waves), rising=True)
+    rises = rises[rises > reset_release(waves)]
+    needed = PERIODS_SETTLE + PERIODS_MEASURED
+    if rises.size < needed:
+        raise MeasureError(f"{rises.size} periods after reset, {needed} needed")
+    period = float(np.median(np.diff(rises)))
+    start, stop = rises[PERIODS_SETTLE], min(rises[needed - 1] + period, time[-1])
+    ends = np.concatenate([phase_ends(waves, "p1"), phase_ends(waves, "p2")])
+    ends = ends[(ends > start) & (ends < stop)]
+    values = sample(time, column(waves, node), ends)
+    return float(values.min()), float(values.max())
+
+
+def run_density(folder):
+    waves = read_waves(os.path.join(folder, "modulator.txt"))
+    vin, level = dc_level(waves)
+    density = triangular_density(modulator_bits(waves))
+    print(f"vin = {vin:.6f}")
+    print(f"level = {level:.6f}")
+    print(f"density = {density:.6f}")
+    print(f"error_pct = {error_pct(density, level):.6f}")
+    for node in ("out1", "out2"):
+        low, high = settled_extremes(waves, f"v(xdut.{node})")
+        print(f"{node}_min = {low:.6f}")
+        print(f"{node}_max = {high:.6f}")
+
+
+def run_settling(folder):
+    fast = transfer_ends(read_waves(os.path.join(folder, "settling_fast.txt")))
+    slow = transfer_ends(read_waves(os.path.join(folder, "settling_slow.txt")))
+    print(f"error_pct = {settling_error_pct(fast, slow, 6):.6f}")
+
+
+def reset_release(waves):
+    time = column(waves, "time")
+    releases = crossings(time, column(waves, "v(rst)"), half_supply(waves), rising=False)
+    if releases.size != 1:
+        raise MeasureError(f"{releases.size} reset releases, 1 expected")
+    return releases[0]
+
+
+def phase1_ends_after_reset(waves, count):
+    """out1 at the first count ends of phase 1 after reset is released."""
+    ends = phase_ends(waves, "p1")
+    ends = ends[ends > reset_release(waves)]
+    if ends.size < count:
+        raise MeasureError(f"{ends.size} ends of phase 1 after reset, {count} needed")
+    return sample(column(waves, "time"), column(waves, "v(out1)"), ends[:count])
+
+
+def run_offset(folder):
+    offsets = []
+    for order in ("10", "01"):
+        waves = read_waves(os.path.join(folder, f"offset_{order}.txt"))
+        x = float(np.mean(column(waves, "v(vin_source)") - column(waves, "v(vcm_source)")))
+        out1 = phase1_ends_after_reset(waves, 3)
+        offsets.append(offset_from_steps(out1[0], out1[2], x))
+        print(f"offset_{order}_mv = {offsets[-1] * 1e3:.6f}")
+    print(f"offset_mv = {abs(np.mean(offsets)) * 1e3:.6f}")
+
+
+def run_pole(folder):
+    trajectories = []
+    for preset in ("0", "1"):
+        waves = read_waves(os.path.join(folder, f"pole_{preset}.txt"))
+        # the first end follows reset, the second the preset bit
+        trajectories.append(-phase1_ends_after_reset(waves, 66)[1:])
+    error = pole_error_pct(trajectories[0] - trajectories[1])
+    print(f"pole_signed_pct = {error:.6f}")
+    print(f"pole_error_pct = {abs(error):.6f}")
+
+
+COMMANDS = {"density": run_density, "settling": run_settling, "offset": run_offset, "pole": run_pole}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in COMMANDS:
+        print(f"usage: measure.py {{{'|'.join(COMMANDS)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    try:
+        COMMANDS[argv[1]](folder)
+    except MeasureError as error:
+        print(f"measure.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,60 @@
+* modulator_dc -- whole modulator from reset at a DC input
+* ============================================================================
+* 4 periods of reset, 64 periods to settle, 512 measured. The density is taken
+* by benches/measure.py from the bits written here; power is every current
+* from vdd over the measured periods.
+* ============================================================================
+.include ip/integrator1.spice
+.include ip/integrator2.spice
+.include ip/sd2_modulator.spice
+
+.param per=3906.25n level=0.5
+
+* ---------------------------------------------------------------- supply, references, input
+vdd       vdd           0      {vdd}
+vvcm      vcm_source    0      {vcm}
+rvcm      vcm_source    vcm    100
+vvrefp    vrefp_source  0      {vcm+0.4}
+rvrefp    vrefp_source  vrefp  100
+vvrefn    vrefn_source  0      {vcm-0.4}
+rvrefn    vrefn_source  vrefn  100
+vvin      vin_source    0      {vcm+0.4*level}
+rvin      vin_source    vin    1k
+
+* ---------------------------------------------------------------- clock and reset
+vclk      clk_source    0      pulse({vdd} 0 {per/2} 5n 5n {per/2-5n} {per})
+rclk      clk_source    clk    50
+vrst      rst_source    0      pwl(0 {vdd} {4.25*per} {vdd} {4.25*per+5n} 0)
+rrst      rst_source    rst    50
+
+* ---------------------------------------------------------------- modulator and its load
+xdut      vin vcm vrefp vrefn clk rst bit vdd 0  sd2_modulator
+vload     vdd_load      0      {vdd}
+xload     bit 0 0 vdd_load vdd_load bit_load  sky130_fd_sc_hd__inv_1
+
+* bypass and the looser absolute tolerances cut the CPU time by a third;
+* the density moved by less than its resolution.
+.options bypass=1 abstol=1e-11 vntol=1e-5
+
+.save v(bit) v(clk) v(rst) v(vdd) v(vin_source) v(vcm_source) v(vrefp_source) v(vrefn_source)
++     v(xdut.out1) v(xdut.out2) i(vdd)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* reset, 64 settling periods, 512 measured, half a period to spare
+tran 10n 2.2676m 0 100n
+
+* measured periods: from 68.25 periods to 580.25 periods
+meas tran idd_avg avg i(vdd) from=266.6u to=2.2666m
+meas tran out1_peak_max max v(xdut.out1) from=266.6u to=2.2666m
+meas tran out1_peak_min min v(xdut.out1) from=266.6u to=2.2666m
+meas tran out2_peak_max max v(xdut.out2) from=266.6u to=2.2666m
+meas tran out2_peak_min min v(xdut.out2) from=266.6u to=2.2666m
+let power_uw = -idd_avg*v(vdd)[0]*1e6
+echo "power_uw = $&power_uw"
+wrdata modulator.txt v(bit) v(clk) v(rst) v(vdd) v(vin_source) v(vcm_source) v(vrefp_source) v(vrefn_source) v(xdut.out1) v(xdut.out2)
+.endc
+.end

@@ -1,0 +1,97 @@
+============================================================================
+Design review
+============================================================================
+
+The plan was reviewed before design by reviewers who had only the
+specification and the plan. Findings R1 to R8 came from that review and C1 to
+C3 from a second reading of the plan. Every finding below held for the plan
+as written. The table gives the failing case, its severity, the fix taken and
+the bench or run that covers it here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 27 27
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Reversing Ci1 brings each arriving plate's bottom-plate parasitic
+       (about 1% of the unit) onto vg, so the first integrator's pole sits
+       near 1.01 per period and the DC gain error reaches 2e.
+     - serious
+     - Ci1 is split so that both plates carry the same parasitic, and a pair
+       of 75 fF MIM capacitors samples out1 against vcm and is turned round
+       onto vg at each reversal.
+     - Bench integrator1_pole, row integrator1_pole (at most 0.3% per period,
+       every corner); function_typical and function_corners.
+   * - R2
+     - Swing after B's packet reaches vcm +/- 0.38 V at a = 0.2, beyond the
+       OTA's gain region at the slow corner.
+     - serious
+     - a = 1/7 (Ci1 = 14 pF), c = 0.5, d = 2/7. ota1 holds 60 dB over
+       vcm +/- 0.35 V and ota2 over vcm +/- 0.3 V.
+     - ota1_ac and ota2_ac print the worst gain over those output levels;
+       modulator_dc prints the extremes of out1 and out2. The model's peaks
+       wait for the model.
+   * - R3
+     - The SNDR budget left out the harmonics and fell to 77.8 dB.
+     - serious
+     - In-band harmonics together at most -90 dBc at ss; budget 82 dB.
+     - The model's sine bench; not built yet (pending).
+   * - R4
+     - A 20 ns non-overlap from standard cells needs about 56 delay cells and
+       makes the transistor run too slow.
+     - serious
+     - The comparator is clocked on the fall of phase 1 and raises ready;
+       A's reference switches wait for ready, so gaps are a few gates and the
+       phase generator stays under 40 cells.
+     - CPU time of one modulator_dc run and the CI wall time in the README.
+   * - R5
+     - A 160 Hz tone is off-bin in a 65,536-point record and leaks.
+     - serious
+     - The tone sits on bin 41 (160.156 Hz).
+     - Tests of the FFT code; not built yet (pending).
+   * - R6
+     - P2D does not cancel switch charge injection.
+     - minor
+     - Injection kept small with 0.5/0.15 LVT n-switches on vg and vcm.
+     - Row offset (30 samples, every corner); the ff 1.62 V 85 C run outside
+       CI is pending.
+   * - R7
+     - Agreement levels of +/-0.5 of full scale put vin on the references.
+     - minor
+     - A DC level is a fraction of the 0.4 V reference.
+     - modulator_dc prints the vin it applied.
+   * - R8
+     - The loop rule was stated as c/d = 0.25.
+     - minor
+     - The rule is a c/d = 0.25, held by the capacitor ratios 2/14, 0.7/1.4
+       and 0.4/1.4.
+     - The model's print of a c/d; not built yet (pending).
+   * - C1
+     - Wires between the drawn leaves of the first integrator (vg, out1,
+       phases) belong to no sign-off cell, so DRC, LVS and extraction miss
+       them; 1 fF of extra phase coupling onto Ci1 is 1 mV of offset.
+     - serious
+     - The drawn first integrator is to be a sign-off cell of its own with
+       DRC, LVS and extraction, and the first-integrator and modulator rows
+       are to run on its extracted netlist.
+     - Layout not drawn yet (pending).
+   * - C2
+     - A single net step from reset reads the pole error as offset, up to
+       0.6 mV low.
+     - serious
+     - The offset is the mean of two net steps from reset, bits 1 then 0 and
+       0 then 1, so the pole term cancels.
+     - Bench integrator1_offset, row offset.
+   * - C3
+     - A bias that never starts reads as settled at once when the reference
+       value is the end of the same run.
+     - serious
+     - Both bias currents are compared with their conducting-state values
+       from a second bias held in its conducting state in the same deck, and
+       the run fails if they never come within 1%.
+     - Bench bias_startup, row bias_startup.

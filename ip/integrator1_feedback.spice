@@ -1,0 +1,89 @@
+* ============================================================================
+* integrator1_feedback.spice -- reversed Ci1, compensation pair and reset
+* ============================================================================
+* plate1, plate2: the two plates of Ci1; cc1_bot, cc2_bot: the compensation
+* capacitors' bottom plates. All are brought out for the parent's estimates.
+
+.subckt integrator1_feedback vg out1 vcm p1 p1b p2 p2b rst
++ plate1 plate2 cc1_bot cc2_bot vdd vss
+
+* ---------------------------------------------------------------- Ci1, 28 x 0.5 pF
+* Half of the units face each way, so both plates carry the same bottom-plate
+* parasitic and the compensation pair can be one size.
+xci1   plate1  plate2  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci2   plate1  plate2  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci3   plate1  plate2  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci4   plate1  plate2  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci5   plate1  plate2  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci6   plate1  plate2  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci7   plate1  plate2  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci8   plate1  plate2  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci9   plate1  plate2  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci10  plate1  plate2  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci11  plate1  plate2  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci12  plate1  plate2  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci13  plate1  plate2  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci14  plate1  plate2  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci15  plate2  plate1  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci16  plate2  plate1  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci17  plate2  plate1  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci18  plate2  plate1  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci19  plate2  plate1  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci20  plate2  plate1  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci21  plate2  plate1  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci22  plate2  plate1  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci23  plate2  plate1  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci24  plate2  plate1  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci25  plate2  plate1  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci26  plate2  plate1  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci27  plate2  plate1  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+xci28  plate2  plate1  sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+
+* ---------------------------------------------------------------- reversal
+* phase 1: plate1 on vg, plate2 on out1; phase 2 the other way round
+xn1g     plate1   p1    vg       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xp1g     plate1   p1b   vg       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn2o     plate2   p1    out1     vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xp2o     plate2   p1b   out1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn1o     plate1   p2    out1     vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xp1o     plate1   p2b   out1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xn2g     plate2   p2    vg       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xp2g     plate2   p2b   vg       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* ---------------------------------------------------------------- compensation pair, 2 x 75 fF
+* Each plate arriving at vg from out1 dumps its parasitic charge into vg and
+* moves the pole above one. Cc samples out1 against vcm in one phase and is
+* turned round onto vg in the next, returning the opposite charge. 75 fF
+* matches 14 x 1% of 0.5 pF plus the junctions of three switches.
+xcc1     cc1_top  cc1_bot  sky130_fd_pr__cap_mim_m3_1  w=5.97  l=5.97
+xcc2     cc2_top  cc2_bot  sky130_fd_pr__cap_mim_m3_1  w=5.97  l=5.97
+
+* Cc1 samples in phase 1, delivers in phase 2
+xnc1o    cc1_bot  p1    out1     vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xpc1o    cc1_bot  p1b   out1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xnc1m    cc1_top  p1    vcm      vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xpc1m    cc1_top  p1b   vcm      vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xnc1n    cc1_bot  p2    vcm      vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xpc1n    cc1_bot  p2b   vcm      vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xnc1g    cc1_top  p2    vg       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xpc1g    cc1_top  p2b   vg       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* Cc2 samples in phase 2, delivers in phase 1
+xnc2o    cc2_bot  p2    out1     vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xpc2o    cc2_bot  p2b   out1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xnc2m    cc2_top  p2    vcm      vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xpc2m    cc2_top  p2b   vcm      vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xnc2n    cc2_bot  p1    vcm      vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xpc2n    cc2_bot  p1b   vcm      vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58
+xnc2g    cc2_top  p1    vg       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
+xpc2g    cc2_top  p1b   vg       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* ---------------------------------------------------------------- reset
+* rst shorts Ci1, so ota1 settles as a follower at vcm plus its offset.
+* 4/0.15 and 8/0.35 empty Ci1 within 0.1 us of a reset.
+xnrst_i  rstb     rst   vss      vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xprst_i  rstb     rst   vdd      vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26
+xnrst    plate1   rst   plate2   vss  sky130_fd_pr__nfet_01v8_lvt  w=4    l=0.15  ad=1.16   as=1.16   pd=8.58  ps=8.58
+xprst    plate1   rstb  plate2   vdd  sky130_fd_pr__pfet_01v8_lvt  w=8    l=0.35  ad=2.32   as=2.32   pd=16.58 ps=16.58
+
+.ends integrator1_feedback

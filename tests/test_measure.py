@@ -1,0 +1,212 @@
+# ============================================================================
+# test_measure.py -- known-answer tests of the bench measurements
+# ============================================================================
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+PERIOD = 3906.25e-9
+VDD = 1.8
+
+
+# ---------------------------------------------------------------- helpers
+def write_waves(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in data:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def clock_and_reset(periods, release_period=4.25, points=64):
+    """Bench clock (high in phase 1, 5 ns edges) and reset, sampled finely."""
+    time = np.linspace(0, periods * PERIOD, periods * points + 1)
+    phase = np.mod(time, PERIOD)
+    clock = np.where(phase < PERIOD / 2, VDD, 0.0)
+    reset = np.where(time < release_period * PERIOD, VDD, 0.0)
+    return time, clock, reset
+
+
+# ---------------------------------------------------------------- density
+def test_density_of_constant_streams():
+    assert measure.triangular_density(np.ones(512)) == pytest.approx(1.0)
+    assert measure.triangular_density(np.zeros(512)) == pytest.approx(-1.0)
+
+
+def test_density_weights_are_triangular():
+    # weights 0.5, 1, 0.5: (0.5 - 1 - 0.5) / 2
+    assert measure.triangular_density([1, 0, 0]) == pytest.approx(-0.5)
+    assert measure.triangular_density([0, 1, 0]) == pytest.approx(0.0)
+    assert measure.triangular_density([0, 0, 1]) == pytest.approx(-0.5)
+
+
+def test_density_refuses_bad_bits():
+    with pytest.raises(measure.MeasureError):
+        measure.triangular_density([0, 1, 2, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.triangular_density([1, 0])
+
+
+def test_error_in_percent_of_full_scale():
+    # 0.01 of the reference is 4 mV, which is 0.5% of 0.8 V
+    assert measure.error_pct(0.51, 0.50) == pytest.approx(0.5)
+    assert measure.error_pct(0.50, 0.51) == pytest.approx(0.5)
+    assert measure.error_pct(-0.25, 0.25) == pytest.approx(25.0)
+
+
+def test_modulator_bits_read_in_phase_one(tmp_path):
+    periods = 4 + 64 + 512 + 1
+    time, clock, reset = clock_and_reset(periods)
+    # the bit is 1 for the first quarter of phase 1 of every third period
+    # and for phase 2 of every period, so any other sampling point disagrees
+    index = np.floor(time / PERIOD).astype(int)
+    phase = np.mod(time, PERIOD)
+    bit = np.where(((phase < PERIOD * 0.35) & (index % 3 == 0)) | (phase >= PERIOD / 2), VDD, 0.0)
+    waves = {"time": time, "v(clk)": clock, "v(rst)": reset, "v(bit)": bit, "v(vdd)": np.full_like(time, VDD)}
+    bits = measure.modulator_bits(waves)
+    assert bits.size == 512
+    expected = [(5 + 64 + k) % 3 == 0 for k in range(512)]
+    assert np.array_equal(bits, np.array(expected, dtype=int))
+
+
+def test_settled_extremes_skip_spikes_and_the_settling_periods():
+    periods = 4 + 64 + 512 + 1
+    time, clock, reset = clock_and_reset(periods, points=256)
+    index = np.floor(time / PERIOD).astype(int)
+    phase = np.mod(time, PERIOD)
+    # settled at 0.9 +/- 0.2 in alternate phases; 0.5 V spikes just after each
+    # edge and a 0.4 V excursion during the settling periods are not settled
+    out = np.where(phase < PERIOD / 2, 1.1, 0.7)
+    out = np.where(np.mod(phase, PERIOD / 2) < PERIOD / 64, out + 0.5, out)
+    out = np.where(index < 30, out + 0.4, out)
+    waves = {"time": time, "v(clk)": clock, "v(rst)": reset, "v(out)": out, "v(vdd)": np.full_like(time, VDD)}
+    assert measure.settled_extremes(waves, "v(out)") == pytest.approx((0.7, 1.1))
+
+
+def test_modulator_bits_need_the_whole_record():
+    time, clock, reset = clock_and_reset(300)
+    waves = {"time": time, "v(clk)": clock, "v(rst)": reset, "v(bit)": clock, "v(vdd)": np.full_like(time, VDD)}
+    with pytest.raises(measure.MeasureError):
+        measure.modulator_bits(waves)
+
+
+def test_density_command_end_to_end(tmp_path, capsys):
+    periods = 4 + 64 + 512 + 1
+    time, clock, reset = clock_and_reset(periods)
+    index = np.floor(time / PERIOD).astype(int)
+    # three ones in four: density 0.5, input at level 0.5
+    bit = np.where(index % 4 != 0, VDD, 0.0)
+    columns = {"time": time, "v(bit)": bit, "v(clk)": clock, "v(rst)": reset,
+               "v(vdd)": np.full_like(time, VDD), "v(vin_source)": np.full_like(time, 1.1),
+               "v(vcm_source)": np.full_like(time, 0.9), "v(vrefp_source)": np.full_like(time, 1.3),
+               "v(vrefn_source)": np.full_like(time, 0.5), "v(xdut.out1)": np.full_like(time, 0.9),
+               "v(xdut.out2)": np.full_like(time, 0.9)}
+    write_waves(tmp_path / "modulator.txt", columns)
+    measure.run_density(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["level"]) == pytest.approx(0.5)
+    assert float(printed["density"]) == pytest.approx(0.5, abs=2e-3)
+    assert float(printed["error_pct"]) < 0.1
+
+
+# ---------------------------------------------------------------- first integrator
+def test_offset_from_steps_sign_and_scale():
+    gain = 1 / 7
+    # 1 mV of input offset raises y1 by 4 a (1 mV), so out1 falls in phase 1
+    before = 0.9
+    after = 0.9 - 4 * gain * 1e-3
+    assert measure.offset_from_steps(before, after, 0.0) == pytest.approx(1e-3)
+    assert measure.offset_from_steps(after, before, 0.0) == pytest.approx(-1e-3)
+    assert measure.offset_from_steps(before, before, 0.5e-3) == pytest.approx(-0.5e-3)
+
+
+def test_settling_takes_the_worst_transfer_in_either_order():
+    slow = np.array([0.0, 0.1, -0.2, 0.3])
+    fast = slow + np.array([0.0, 1e-4, 0.0, 6e-4])
+    # steps 0.1, 0.3, 0.5: errors 0.1%, 0%, 0.12%
+    assert measure.settling_error_pct(fast, slow, 3) == pytest.approx(0.12)
+    fast = slow + np.array([0.0, 6e-4, 0.0, 1e-4])
+    assert measure.settling_error_pct(fast, slow, 3) == pytest.approx(0.6)
+
+
+def test_settling_refuses_short_records_and_flat_steps():
+    with pytest.raises(measure.MeasureError):
+        measure.settling_error_pct(np.zeros(3), np.zeros(3), 6)
+    with pytest.raises(measure.MeasureError):
+        measure.settling_error_pct(np.zeros(4), np.zeros(4), 3)
+
+
+def test_pole_error_of_growing_and_decaying_differences():
+    periods = np.arange(65)
+    assert measure.pole_error_pct(0.2 * 1.002 ** periods) == pytest.approx(0.2, rel=1e-6)
+    assert measure.pole_error_pct(-0.2 * 0.997 ** periods) == pytest.approx(-0.3, rel=1e-6)
+
+
+def test_pole_error_refuses_crossing_trajectories():
+    with pytest.raises(measure.MeasureError):
+        measure.pole_error_pct(np.linspace(0.1, -0.1, 65))
+
+
+def test_phase_ends_follow_the_clock_edges():
+    time, clock, reset = clock_and_reset(3, points=8192)
+    waves = {"time": time, "v(clk)": clock, "v(vdd)": np.full_like(time, VDD)}
+    ends1 = measure.phase_ends(waves, "p1")
+    ends2 = measure.phase_ends(waves, "p2")
+    # 10 ns before each edge, which falls in phase 1 and rises in phase 2
+    assert np.allclose(ends1, np.array([0.5, 1.5, 2.5]) * PERIOD - 10e-9, atol=1e-9)
+    assert np.allclose(ends2, np.array([1.0, 2.0, 3.0]) * PERIOD - 10e-9, atol=1e-9)
+
+
+def test_offset_command_averages_both_orders(tmp_path, capsys):
+    gain = 1 / 7
+    time, clock, reset = clock_and_reset(7)
+    for order, offset, pole_term in (("10", 1e-3, -0.3e-3), ("01", 1e-3, 0.3e-3)):
+        # out1 steps by -4 a (offset + pole term) between the first and third end of phase 1
+        out1 = np.where(time < 5.75 * PERIOD, 0.9, 0.9 - 4 * gain * (offset + pole_term))
+        write_waves(tmp_path / f"offset_{order}.txt",
+                    {"time": time, "v(out1)": out1, "v(clk)": clock, "v(rst)": reset,
+                     "v(vdd)": np.full_like(time, VDD), "v(vin_source)": np.full_like(time, 0.9),
+                     "v(vcm_source)": np.full_like(time, 0.9)})
+    measure.run_offset(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["offset_10_mv"]) == pytest.approx(0.7, abs=1e-6)
+    assert float(printed["offset_01_mv"]) == pytest.approx(1.3, abs=1e-6)
+    assert float(printed["offset_mv"]) == pytest.approx(1.0, abs=1e-6)
+
+
+# ---------------------------------------------------------------- bad input
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(str(tmp_path / "absent.txt"))
+
+
+def test_garbled_file_fails(tmp_path):
+    path = tmp_path / "garbled.txt"
+    path.write_text("time v(out1)\n0 0.9\n1e-9 nonsense\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(str(path))
+    path.write_text("time v(out1)\n0 0.9\n1e-9\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(str(path))
+    path.write_text("")
+    with pytest.raises(measure.MeasureError):
+        measure.read_waves(str(path))
+
+
+def test_missing_vector_fails(tmp_path):
+    path = tmp_path / "modulator.txt"
+    path.write_text("time v(clk)\n0 0\n1e-9 1.8\n")
+    with pytest.raises(measure.MeasureError):
+        measure.run_density(str(tmp_path))
+
+
+def test_command_exits_nonzero_on_bad_input(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "density"]) == 1
+    assert measure.main(["measure.py", "nonsense"]) == 2
