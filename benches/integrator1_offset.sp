@@ -23,13 +23,13 @@ set wr_singlescale
 set wr_vecnames
 
 * bits 1, 0
-tran 2n 26.5u
+tran 10n 26.5u 0 10n
 wrdata offset_10.txt v(out1) v(clk) v(rst) v(vdd) v(vin_source) v(vcm_source)
 
 * bits 0, 1
 alterparam first_bit=0
 reset
-tran 2n 26.5u
+tran 10n 26.5u 0 10n
 wrdata offset_01.txt v(out1) v(clk) v(rst) v(vdd) v(vin_source) v(vcm_source)
 .endc
 .end

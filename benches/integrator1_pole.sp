@@ -28,13 +28,13 @@ set wr_singlescale
 set wr_vecnames
 
 * preset 0, to the end of phase 1 of period 69
-tran 4n 272.5u
+tran 10n 272.5u 0 50n
 wrdata pole_0.txt v(out1) v(clk) v(rst) v(vdd)
 
 * preset 1
 alterparam first_bit=1
 reset
-tran 4n 272.5u
+tran 10n 272.5u 0 50n
 wrdata pole_1.txt v(out1) v(clk) v(rst) v(vdd)
 .endc
 .end

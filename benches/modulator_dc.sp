@@ -32,9 +32,10 @@ xdut      vin vcm vrefp vrefn clk rst bit vdd 0  sd2_modulator
 vload     vdd_load      0      {vdd}
 xload     bit 0 0 vdd_load vdd_load bit_load  sky130_fd_sc_hd__inv_1
 
-* bypass and the looser absolute tolerances cut the CPU time by a third;
-* the density moved by less than its resolution.
-.options bypass=1 abstol=1e-11 vntol=1e-5
+* The looser absolute tolerances save a tenth of the CPU time. Device bypass
+* is left off: at ff it let internal nodes of the delay cells bounce by 20 mV
+* and multiplied the time points by six.
+.options abstol=1e-11 vntol=1e-5
 
 .save v(bit) v(clk) v(rst) v(vdd) v(vin_source) v(vcm_source) v(vrefp_source) v(vrefn_source)
 +     v(xdut.out1) v(xdut.out2) i(vdd)

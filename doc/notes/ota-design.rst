@@ -11,17 +11,19 @@ turns the two folded currents into one output. The pfet diode on ibias sets
 the tail, and three small branches derived from it bias the sinks (nbn), the
 nfet cascodes (ncn) and the pfet cascodes (ncp). The cascode bias diodes run
 in strong inversion, so their gates sit about 0.2 V above the weakly inverted
-cascodes. This holds the folding nodes at 0.20 V to 0.25 V and the mirror
-drains at 0.20 V to 0.29 V below vdd over the three corners.
+cascodes. This holds the folding nodes and the mirror drains about 0.2 V from
+their rails.
 
-Every current ratio is built from identical fingers (nf), because a ratio
-set by width alone was off by up to 40% (see ota-mirror-ratios.rst).
+Every current ratio is built from identical fingers (nf), because ratios set
+by width alone were far off (see the note 'OTA: current ratios by width').
 Each input device is split into repeated instances (four in ota1, three in
 ota2) so that every unit draws its own mismatch. ota2 is ota1 scaled down by
-four, with the nfet cascode bias diode made of two 15 um devices in series.
+four, with the nfet cascode bias diode made of two 15 um devices in series
+(see the note 'OTA: ota2 nfet cascode bias').
 
-The devices were sized from the tables of tools/gmid.py (build/gmid). The
-operating points at tt and ss are listed below for ota1.
+The devices were sized from the gm/ID tables of tools/gmid.py. The design
+currents of ota1 and the gm/ID that the tables give for them at tt and ss
+are listed below.
 
 ========  ===========  =======  =================  =====  =====
 Device    Role         Current  Size               gm/ID  gm/ID
@@ -54,50 +56,64 @@ vdd     supply     1.62 V to 1.98 V
 vss     supply     ground
 ======  =========  ====================================================
 
-The ibias pin sits at a diode drop below vdd, which is 0.44 V above vss at
-ss and 0.99 V at ff for ota1 (0.48 V and 1.02 V for ota2).
+The ibias pin sits at a diode drop below vdd.
 
 3 Results
 =========
 
-The figures below come from benches/ota1_ac.sp and benches/ota2_ac.sp with
-a 1.0 uA or 0.5 uA bench sink on ibias. The gain is the worst open-loop DC
-gain over the three output levels, the phase margin is that of the loop gain
-in the transfer phase, and gm_us is the transconductance with out shorted to
-AC ground.
+The ota1_ac and ota2_ac testbenches place each OTA in its integrator's
+transfer phase and take the reference current from the real bias cell. The
+gain is the worst open-loop DC gain over the three output levels, the phase
+margin is that of the loop gain in the transfer phase, and gm_us is the
+transconductance with out shorted to AC ground.
 
-=====  ======  =======  ======  ======  ======  ======  =======  ======
+Fed from the bias cell at ss (0.733 uA), ota1 reads as follows (schematic,
+signoff sim of ota1_ac at ss).
+
+=======  =======  ======  ======  ======
+gain_db  pm_deg   idd_ua  gm_us   fc_mhz
+=======  =======  ======  ======  ======
+69.0     94       6.9     31.3    1.24
+=======  =======  ======  ======  ======
+
+The crossover gives a settling time constant of 128 ns. At ff the bias cell
+feeds 1.434 uA, and ota1 draws 13.1 uA (schematic, signoff sim of ota1_ac at
+ff), above its budget of 11 uA. ota2_ac at ff with the bias cell reads
+3.7 uA for ota2, above its budget of 3 uA.
+
+Before the benches took the bias cell, they drew a fixed 1.0 uA or 0.5 uA
+from ibias with a bench current sink. Those schematic runs of ota1_ac and
+ota2_ac show the OTAs at their design currents over the three corners, as
+listed below.
+
+=====  ======  =======  ======  ======  ======  ======  =======  =======
 Cell   Corner  gain_db  pm_deg  idd_ua  gm_us   fc_mhz  vout_lo  vout_hi
-=====  ======  =======  ======  ======  ======  ======  =======  ======
+=====  ======  =======  ======  ======  ======  ======  =======  =======
 ota1   tt      69.3     88.4    9.24    37.4    1.58    0.550    1.250
 ota1   ss      69.0     96.5    9.44    41.1    1.65    0.460    1.160
 ota1   ff      68.5     87.0    9.06    32.8    1.52    0.640    1.340
 ota2   tt      71.1     84.7    2.58    9.19    1.11    0.600    1.200
 ota2   ss      70.6     89.2    2.61    10.0    1.10    0.510    1.110
 ota2   ff      70.6     83.8    2.56    8.18    1.11    0.690    1.290
-=====  ======  =======  ======  ======  ======  ======  =======  ======
+=====  ======  =======  ======  ======  ======  ======  =======  =======
 
-The loop crossover fc_mhz gives a settling time constant of 96 ns for ota1 at
-ss. As a unity-gain buffer into 3 pF, ota1 moves 0.55 V within 0.1% in
-820 ns to 950 ns, and the slew current is about 3.4 uA. The crossover of ota2
-gives a linear settling time of its packet to 1% of about 0.7 us.
+The crossover of ota2 in these runs gives a linear settling of its packet to
+1% in about 0.7 us. Both benches also pass at the crossings of ss at 1.62 V
+and 85 C, ff at 1.62 V and 85 C, and ff at 1.98 V and -20 C. The lowest gain
+among them is described in the note 'OTA: ota1 gain at ss, 1.62 V and 85 C'.
 
-The benches also pass at ss 1.62 V 85 C, ff 1.62 V 85 C and ff 1.98 V -20 C.
-The lowest gain there is 63.7 dB for ota1 at ss 85 C with out at
-vcm - 0.35 V, where the nfet cascode keeps only 0.21 V.
+With ota1 fed from the bias cell at ss, integrator1_settling reads 0.060%
+(see the note 'OTA: integrator1 settling sample time').
 
 4 Caveats
 =========
 
-The input-referred noise of ota1 at tt is 66 nV/sqrt(Hz) at 100 kHz and
-288 nV/sqrt(Hz) at 1 kHz. The folding sinks add about as much thermal noise
-as the input pair, so the sampled OTA noise is estimated at about 1.5 times
-the kT/C noise of the sampling capacitors rather than at most equal to it.
-Lowering the sinks' gm/ID would need more than the 0.2 V they have at ss.
+A noise analysis of the ota1 schematic at tt gives an input-referred noise of
+66 nV/sqrt(Hz) at 100 kHz and 288 nV/sqrt(Hz) at 1 kHz. The folding sinks add
+about as much thermal noise as the input pair, so the sampled OTA noise is
+estimated at about 1.5 times the kT/C noise of the sampling capacitors rather
+than at most equal to it. Lowering the gm/ID of the sinks would need more
+headroom than they have at ss.
 
-With the bias cell in place of the bench sink, the OTA currents follow the
-cell's corner spread. Fed with 0.733 uA at ss, ota1 has 31.4 uS and a
-crossover of 1.24 MHz (a time constant of 128 ns). integrator1_settling
-then reads 0.060% once the reset and sampling effects described in
-ota-settling.rst are removed. Fed with 1.434 uA at ff, ota1
-draws 13.1 uA and ota2 3.7 uA, above their budgets of 11 uA and 3 uA.
+The OTA currents follow the corner spread of the bias cell, so the supply
+currents at ff exceed their budgets as given in section 3.
