@@ -82,7 +82,7 @@ At tt out1 stays within vcm - 0.249 V and vcm + 0.220 V, and out2 within
 vcm - 0.085 V and vcm + 0.200 V.
 
 One modulator_dc run (580 clock periods, 305 MOSFETs of which 134 are in the
-phase generator's standard cells) took 3 min 40 s of CPU time at tt on this machine (schematic,
+phase generator's standard cells) took 4 min 36 s of CPU time at tt on this machine (schematic,
 `signoff sim` at tt, level 0.5). The whole CI run took the wall time given in
 section 3.
 
