@@ -5,7 +5,7 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup build gmid test unit signoff clean
+.PHONY: setup build gmid test unit signoff plots clean
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -29,6 +29,12 @@ signoff:
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	@echo "---- signoff/pending"
 	@cat signoff/pending
+
+# ---------------------------------------------------------------- datasheet plots
+# needs matplotlib and a finished sign-off run
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/plot_datasheet.py
 
 clean:
 	rm -rf build

@@ -191,7 +191,24 @@ def pole_error_pct(difference):
     return (math.exp(slope) - 1) * 100
 
 
-# ---------------------------------------------------------------- subcommands
+def reset_release(waves):
+    time = column(waves, "time")
+    releases = crossings(time, column(waves, "v(rst)"), half_supply(waves), rising=False)
+    if releases.size != 1:
+        raise MeasureError(f"{releases.size} reset releases, 1 expected")
+    return releases[0]
+
+
+def phase1_ends_after_reset(waves, count):
+    """out1 at the first count ends of phase 1 after reset is released."""
+    ends = phase_ends(waves, "p1")
+    ends = ends[ends > reset_release(waves)]
+    if ends.size < count:
+        raise MeasureError(f"{ends.size} ends of phase 1 after reset, {count} needed")
+    return sample(column(waves, "time"), column(waves, "v(out1)"), ends[:count])
+
+
+# ---------------------------------------------------------------- swing
 def settled_extremes(waves, node):
     """Lowest and highest settled value of a node over the measured periods,
     read at the end of every phase."""
@@ -209,6 +226,7 @@ def settled_extremes(waves, node):
     return float(values.min()), float(values.max())
 
 
+# ---------------------------------------------------------------- subcommands
 def run_density(folder):
     waves = read_waves(os.path.join(folder, "modulator.txt"))
     vin, level = dc_level(waves)
@@ -227,23 +245,6 @@ def run_settling(folder):
     fast = transfer_ends(read_waves(os.path.join(folder, "settling_fast.txt")))
     slow = transfer_ends(read_waves(os.path.join(folder, "settling_slow.txt")))
     print(f"error_pct = {settling_error_pct(fast, slow, 6):.6f}")
-
-
-def reset_release(waves):
-    time = column(waves, "time")
-    releases = crossings(time, column(waves, "v(rst)"), half_supply(waves), rising=False)
-    if releases.size != 1:
-        raise MeasureError(f"{releases.size} reset releases, 1 expected")
-    return releases[0]
-
-
-def phase1_ends_after_reset(waves, count):
-    """out1 at the first count ends of phase 1 after reset is released."""
-    ends = phase_ends(waves, "p1")
-    ends = ends[ends > reset_release(waves)]
-    if ends.size < count:
-        raise MeasureError(f"{ends.size} ends of phase 1 after reset, {count} needed")
-    return sample(column(waves, "time"), column(waves, "v(out1)"), ends[:count])
 
 
 def run_offset(folder):

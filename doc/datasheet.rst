@@ -134,3 +134,18 @@ settle_us              currents stay within 1% of the values of a second
                        bias held in its conducting state in the same deck;
                        the run fails if they never get there
 =====================  =====================================================
+
+6 Plots
+=======
+
+The plots below were drawn by tools/plot_datasheet.py from the waveforms of
+the sign-off run of 2026-12-23 (schematic). The first shows out1, out2 and
+the bit over eight periods at tt and level 0.5; out1 alternates between
+vcm + y1 and vcm - y1 as Ci1 is reversed.
+
+.. image:: plots/modulator_waveforms.png
+
+The second shows the bitstream density error of the four levels of
+function_typical and of level 0.5, against the 0.5% limit.
+
+.. image:: plots/density_error.png

@@ -68,9 +68,9 @@ and then the value at tt.
 | model_agreement | at most 1% | | | model | pending: model not built |
 | decimator rows | | | | logic | pending: decimator not built |
 
-Every transistor row is met at ss and ff as well as at tt. The run's modulator_dc
-benches at level 0.5 printed the settled extremes of out1 and out2 below
-(read at the end of every phase over the 512 measured periods).
+Every transistor row is met at ss and ff as well as at tt. The run's
+modulator_dc benches at level 0.5 printed the settled extremes of out1 and
+out2 below, read at the end of every phase over the 512 measured periods.
 
 | Corner | vcm (V) | out1 (V) | out2 (V) |
 |---|---|---|---|
@@ -79,12 +79,15 @@ benches at level 0.5 printed the settled extremes of out1 and out2 below
 | ff | 0.99 | 0.718 to 1.234 | 0.897 to 1.219 |
 
 At tt out1 stays within vcm - 0.249 V and vcm + 0.220 V, and out2 within
-vcm - 0.085 V and vcm + 0.200 V.
+vcm - 0.085 V and vcm + 0.200 V. The unsettled peaks are larger. At tt the
+same run printed out1 from 0.519 V to 1.246 V and out2 from 0.581 V to
+1.388 V (out1_peak and out2_peak), the short excursions at the start of each
+transfer before the OTAs have responded.
 
 One modulator_dc run (580 clock periods, 305 MOSFETs of which 134 are in the
-phase generator's standard cells) took 4 min 36 s of CPU time at tt on this machine (schematic,
-`signoff sim` at tt, level 0.5). The whole CI run took the wall time given in
-section 3.
+phase generator's standard cells) took 4 min 36 s of CPU time at tt on this
+machine (schematic, `signoff sim` at tt, level 0.5). The whole CI run took
+the wall time given in section 3.
 
 ## 3 Use
 
@@ -101,8 +104,10 @@ tests and the sign-off.
 gm/ID tables (`make gmid`, into build/gmid), runs `signoff run` on every
 configuration in signoff/ and prints signoff/pending, the list of what is not
 met or not built yet. `signoff sim signoff/modulator.toml BENCH --corner tt`
-runs one bench at one corner. The CI run of 2026-12-23 took WALLTIME of wall
-time on 8 cores.
+runs one bench at one corner, including the design benches phase_timing and
+comparator_decision, which have no rows. The CI run of 2026-12-23 (`bash
+.ci/run` in a clean clone, empty HOME) took 525 s of wall time on 8 cores, of
+which the sign-off took 476 s.
 
 ## 4 Not built yet
 
