@@ -105,9 +105,9 @@ gm/ID tables (`make gmid`, into build/gmid), runs `signoff run` on every
 configuration in signoff/ and prints signoff/pending, the list of what is not
 met or not built yet. `signoff sim signoff/modulator.toml BENCH --corner tt`
 runs one bench at one corner, including the design benches phase_timing and
-comparator_decision, which have no rows. The CI run of 2026-12-23 (`bash
-.ci/run` in a clean clone, empty HOME) took 525 s of wall time on 8 cores, of
-which the sign-off took 476 s.
+comparator_decision, which have no rows. Two CI runs of 2026-12-23 (`bash
+.ci/run` in a clean clone, empty HOME) took 525 s and 678 s of wall time on
+8 cores, of which the sign-off took 476 s and 620 s.
 
 ## 4 Not built yet
 
