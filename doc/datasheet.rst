@@ -36,9 +36,8 @@ floating bottom plate. B and integrator 2 use the latched bit in phase 1.
 2 Capacitors and coefficients
 =============================
 
-The loop coefficients are set by the capacitor ratios listed below. They give
-a c / d = 0.25, and an ideal model of the loop gives 84.6 dB of SQNR for a
--6 dBFS sine on bin 41 of 65,536 points.
+The loop coefficients are set by the capacitor ratios listed below, which
+give a c / d = 0.25.
 
 =========  =============================  =========  ===========
 Symbol     Capacitors                     Ratio      Units
