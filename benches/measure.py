@@ -21,6 +21,7 @@ FULL_SCALE_V = 0.8
 VREF_V = 0.4
 GAIN_A = 1.0 / 7.0            # Cs / Ci1 per half period
 EDGE_MARGIN_S = 10e-9
+PACKET_TOLERANCE = 0.1         # of two reference packets, 2 a Vref
 
 
 class MeasureError(Exception):
@@ -191,6 +192,15 @@ def pole_error_pct(difference):
     return (math.exp(slope) - 1) * 100
 
 
+def check_packets(measured, packets, what):
+    """A step of out1 that should be the given number of reference packets
+    (a Vref each, signed); an integrator that does not integrate fails here."""
+    expected = packets * GAIN_A * VREF_V
+    if abs(measured - expected) > PACKET_TOLERANCE * abs(expected):
+        raise MeasureError(f"{what}: out1 moved {measured * 1e3:.1f} mV, "
+                           f"{expected * 1e3:.1f} mV expected from the reference packets")
+
+
 def reset_release(waves):
     time = column(waves, "time")
     releases = crossings(time, column(waves, "v(rst)"), half_supply(waves), rising=False)
@@ -253,6 +263,8 @@ def run_offset(folder):
         waves = read_waves(os.path.join(folder, f"offset_{order}.txt"))
         x = float(np.mean(column(waves, "v(vin_source)") - column(waves, "v(vcm_source)")))
         out1 = phase1_ends_after_reset(waves, 3)
+        # the first bit's two packets move out1 by 2 a Vref, up for bit 1
+        check_packets(out1[1] - out1[0], 2 if order == "10" else -2, f"bits {order}")
         offsets.append(offset_from_steps(out1[0], out1[2], x))
         print(f"offset_{order}_mv = {offsets[-1] * 1e3:.6f}")
     print(f"offset_mv = {abs(np.mean(offsets)) * 1e3:.6f}")
@@ -264,6 +276,8 @@ def run_pole(folder):
         waves = read_waves(os.path.join(folder, f"pole_{preset}.txt"))
         # the first end follows reset, the second the preset bit
         trajectories.append(-phase1_ends_after_reset(waves, 66)[1:])
+    # the presets 0 and 1 put y1 at +2 a Vref and -2 a Vref
+    check_packets(trajectories[0][0] - trajectories[1][0], 4, "presets")
     error = pole_error_pct(trajectories[0] - trajectories[1])
     print(f"pole_signed_pct = {error:.6f}")
     print(f"pole_error_pct = {abs(error):.6f}")

@@ -22,7 +22,8 @@ is the bit. ota1's output is vcm + y1 in phase 2 and vcm - y1 in phase 1.
 
 Each plate of Ci1 arriving at vg from out1 brings its bottom-plate parasitic
 charge into vg, which would move the pole of the first integrator to about
-1.01 per period. Ci1 is built of 28 units of 0.5 pF, half facing each way, so
+1.011 per period (integrator1_pole read +1.11% per period at tt with the
+compensation pair shrunk, schematic). Ci1 is built of 28 units of 0.5 pF, half facing each way, so
 both plates carry the same parasitic. A compensation pair of 75 fF MIM
 capacitors samples out1 against vcm in one phase and is turned round onto vg
 in the next, returning the opposite charge at each reversal.
@@ -123,11 +124,15 @@ error_pct              vin = vcm - 0.24 V, against the same run at eight
 integrator1_offset     two runs from reset at vin = vcm with bits 1, 0 and
 offset_mv              0, 1. Each gives the net step of y1 over four packets
                        divided by 4a; the offset is the magnitude of their
-                       mean, so the pole term cancels.
+                       mean, so the pole term cancels. The run fails if
+                       the first bit's two packets are not 2a Vref within
+                       10%.
 integrator1_pole       two runs from reset, preset by one bit of 0 and of 1,
 pole_error_pct         then the same alternating bits for 64 periods. The
                        pole is fitted to the difference of the two y1
                        trajectories; the figure is its distance from one.
+                       The run fails if the presets are not 4a Vref apart
+                       within 10%.
 bias_startup           time from the end of the supply ramp until both bias
 settle_us              currents stay within 1% of the values of a second
                        bias held in its conducting state in the same deck;

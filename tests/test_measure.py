@@ -167,8 +167,11 @@ def test_offset_command_averages_both_orders(tmp_path, capsys):
     gain = 1 / 7
     time, clock, reset = clock_and_reset(7)
     for order, offset, pole_term in (("10", 1e-3, -0.3e-3), ("01", 1e-3, 0.3e-3)):
-        # out1 steps by -4 a (offset + pole term) between the first and third end of phase 1
-        out1 = np.where(time < 5.75 * PERIOD, 0.9, 0.9 - 4 * gain * (offset + pole_term))
+        # the first bit moves out1 by 2 a Vref (up for bit 1), the second bit
+        # brings it back, and the net step is -4 a (offset + pole term)
+        first = 2 * gain * 0.4 * (1 if order == "10" else -1)
+        out1 = np.where(time < 4.75 * PERIOD, 0.9,
+                        np.where(time < 5.75 * PERIOD, 0.9 + first, 0.9 - 4 * gain * (offset + pole_term)))
         write_waves(tmp_path / f"offset_{order}.txt",
                     {"time": time, "v(out1)": out1, "v(clk)": clock, "v(rst)": reset,
                      "v(vdd)": np.full_like(time, VDD), "v(vin_source)": np.full_like(time, 0.9),
@@ -178,6 +181,72 @@ def test_offset_command_averages_both_orders(tmp_path, capsys):
     assert float(printed["offset_10_mv"]) == pytest.approx(0.7, abs=1e-6)
     assert float(printed["offset_01_mv"]) == pytest.approx(1.3, abs=1e-6)
     assert float(printed["offset_mv"]) == pytest.approx(1.0, abs=1e-6)
+
+
+def offset_waves(tmp_path, first_step):
+    gain = 1 / 7
+    time, clock, reset = clock_and_reset(7)
+    for order in ("10", "01"):
+        step = first_step if order == "10" else -first_step
+        out1 = np.where(time < 4.75 * PERIOD, 0.9, np.where(time < 5.75 * PERIOD, 0.9 + step, 0.9))
+        write_waves(tmp_path / f"offset_{order}.txt",
+                    {"time": time, "v(out1)": out1, "v(clk)": clock, "v(rst)": reset,
+                     "v(vdd)": np.full_like(time, VDD), "v(vin_source)": np.full_like(time, 0.9),
+                     "v(vcm_source)": np.full_like(time, 0.9)})
+    return gain
+
+
+def test_offset_fails_when_the_integrator_does_not_integrate(tmp_path):
+    # out1 that never moves would read a perfect zero offset
+    offset_waves(tmp_path, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.run_offset(str(tmp_path))
+
+
+def test_offset_fails_on_a_packet_of_the_wrong_sign_or_size(tmp_path):
+    gain = offset_waves(tmp_path, -2 * (1 / 7) * 0.4)
+    with pytest.raises(measure.MeasureError):
+        measure.run_offset(str(tmp_path))
+    offset_waves(tmp_path, 2 * gain * 0.4 * 0.8)
+    with pytest.raises(measure.MeasureError):
+        measure.run_offset(str(tmp_path))
+
+
+def test_packet_check_in_both_directions():
+    packet = (1 / 7) * 0.4
+    measure.check_packets(4 * packet * 1.05, 4, "presets")
+    measure.check_packets(-2 * packet * 0.95, -2, "bits")
+    with pytest.raises(measure.MeasureError):
+        measure.check_packets(4 * packet * 0.85, 4, "presets")
+    with pytest.raises(measure.MeasureError):
+        measure.check_packets(2 * packet, -2, "bits")
+
+
+def pole_waves(tmp_path, spread, growth):
+    time, clock, reset = clock_and_reset(72)
+    # y1 steps in the middle of phase 2, well away from the samples
+    index = np.floor((time - 4.75 * PERIOD) / PERIOD)
+    for preset, sign in (("0", 1), ("1", -1)):
+        # y1 after the preset at +/- spread / 2, the difference growing by growth a period
+        y1 = np.where(time < 4.75 * PERIOD, 0.0, sign * spread / 2 * growth ** np.maximum(index, 0))
+        write_waves(tmp_path / f"pole_{preset}.txt",
+                    {"time": time, "v(out1)": 0.9 - y1, "v(clk)": clock, "v(rst)": reset,
+                     "v(vdd)": np.full_like(time, VDD)})
+
+
+def test_pole_command_reads_a_known_pole(tmp_path, capsys):
+    pole_waves(tmp_path, 4 * (1 / 7) * 0.4, 1.002)
+    measure.run_pole(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["pole_signed_pct"]) == pytest.approx(0.2, rel=1e-3)
+    assert float(printed["pole_error_pct"]) == pytest.approx(0.2, rel=1e-3)
+
+
+def test_pole_fails_when_the_presets_do_not_move_y1(tmp_path):
+    # two trajectories stuck 10 mV apart would read no pole error at all
+    pole_waves(tmp_path, 0.01, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.run_pole(str(tmp_path))
 
 
 # ---------------------------------------------------------------- bad input
