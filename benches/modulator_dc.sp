@@ -32,8 +32,8 @@ xdut      vin vcm vrefp vrefn clk rst bit vdd 0  sd2_modulator
 vload     vdd_load      0      {vdd}
 xload     bit 0 0 vdd_load vdd_load bit_load  sky130_fd_sc_hd__inv_1
 
-* The looser absolute tolerances save a tenth of the CPU time. Device bypass
-* is left off: at ff it let internal nodes of the delay cells bounce by 20 mV
+* The looser absolute tolerances saved a tenth of the CPU time of a
+* 20-period run (measured with bypass on). Device bypass is left off: at ff it let internal nodes of the delay cells bounce by 20 mV
 * and multiplied the time points by six.
 .options abstol=1e-11 vntol=1e-5
 

@@ -9,5 +9,6 @@ more than ten times as long, and a 6 us run held 1643 time points against
 the second cell of each delay line bounced between 1.98 V and 2.0 V at every
 step, because a bypassed device keeps its old currents while its terminals
 move. Bypass is left off in every bench. The looser absolute tolerances
-(abstol 1e-11, vntol 1e-5) are kept in modulator_dc and save about a tenth
-of the CPU time.
+(abstol 1e-11, vntol 1e-5) are kept in modulator_dc. They saved about a
+tenth of the CPU time of a 20-period run at tt, measured with bypass on;
+their saving without bypass was not measured.
