@@ -79,7 +79,8 @@ gain_db  pm_deg   idd_ua  gm_us   fc_mhz
 The crossover gives a settling time constant of 128 ns. At ff the bias cell
 feeds 1.434 uA, and ota1 draws 13.1 uA (schematic, signoff sim of ota1_ac at
 ff), above its budget of 11 uA. ota2_ac at ff with the bias cell reads
-3.7 uA for ota2, above its budget of 3 uA.
+3.7 uA for ota2 (schematic, signoff sim of ota2_ac at ff), above its budget
+of 3 uA.
 
 Before the benches took the bias cell, they drew a fixed 1.0 uA or 0.5 uA
 from ibias with a bench current sink. Those schematic runs of ota1_ac and
@@ -98,8 +99,9 @@ ota2   ff      70.6     83.8    2.56    8.18    1.11    0.690    1.290
 =====  ======  =======  ======  ======  ======  ======  =======  =======
 
 The crossover of ota2 in these runs gives a linear settling of its packet to
-1% in about 0.7 us. Both benches also pass at the crossings of ss at 1.62 V
-and 85 C, ff at 1.62 V and 85 C, and ff at 1.98 V and -20 C. The lowest gain
+1% in about 0.7 us. With the same bench current sink, both benches also
+pass at the crossings of ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, and
+ff at 1.98 V and -20 C; they have not been run there with the bias cell. The lowest gain
 among them is described in the note 'OTA: ota1 gain at ss, 1.62 V and 85 C'.
 
 With ota1 fed from the bias cell at ss, integrator1_settling reads 0.060%

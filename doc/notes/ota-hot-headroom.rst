@@ -11,6 +11,6 @@ pfet side lost its margin the same way at vcm + 0.35 V.
 
 The cascodes were lengthened to l = 2 um and widened into weak inversion, and
 the ncn and ncp diodes were shortened (l = 8 um and 6 um) to bring both the
-folding node and the mirror drain back to about 0.2 V at -20 C. ota1_ac now
-reads 63.7 dB at that crossing, where the nfet cascode keeps 0.21 V, and
+folding node and the mirror drain back to about 0.2 V at -20 C. ota1_ac, fed
+by a fixed 1 uA bench current, then read 63.7 dB at that crossing, where the nfet cascode keeps 0.21 V, and
 68.5 dB or more at the three corners.

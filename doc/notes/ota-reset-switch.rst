@@ -2,7 +2,7 @@
 OTA: integrator1 reset switch
 =============================
 
-With ota1, ota2 and an ideal 1 uA bias in place of the stand-ins,
+With ota1 and ota2 fed by a 1 uA bench current in place of the bias cell,
 integrator1_settling read 9.9% at ss. out1 settled within 0.1 mV in every
 transfer of that run, so the error did not come from the OTA. The reset
 switch across Ci1 (xnrst and xprst, w = 0.5 um and 1 um) discharged Ci1 with
