@@ -20,7 +20,9 @@ vclk      clk_source    0      pulse({vdd} 0 {per/2} 5n 5n {per/2-5n} {per})
 rclk      clk_source    clk    50
 vrst      rst_source    0      pwl(0 {vdd} {4.25*per} {vdd} {4.25*per+5n} 0)
 rrst      rst_source    rst    50
-vready    ready_source  0      pulse(0 {vdd} {per/2+30n} 5n 5n {per/2-40n} {per})
+* ready rises 50 ns into phase 2, the latest decision that the comparator
+* is allowed, and falls before phase 1
+vready    ready_source  0      pulse(0 {vdd} {per/2+50n} 5n 5n {per/2-60n} {per})
 rready    ready_source  ready  50
 rq        q_source      q      50
 rqb       qb_source     qb     50

@@ -125,6 +125,34 @@ def modulator_bits(waves):
     return (bit > half).astype(int)
 
 
+def lost_packets(waves):
+    """Periods after reset in which ready never rose during phase 2, so A's
+    reference switches stayed open and its packet was lost."""
+    time = column(waves, "time")
+    half = half_supply(waves)
+    clock = column(waves, "v(clk)")
+    ready = column(waves, "v(xdut.ready)")
+    release = reset_release(waves)
+    falls = crossings(time, clock, half, rising=False)
+    rises = crossings(time, clock, half, rising=True)
+    falls = falls[falls > release]
+    checked = lost = 0
+    for start in falls:
+        later = rises[rises > start]
+        if later.size == 0:
+            break
+        inside = (time > start) & (time < later[0])
+        if not np.any(inside):
+            raise MeasureError("no sample inside a phase 2")
+        checked += 1
+        if np.max(ready[inside]) < half:
+            lost += 1
+    if checked < PERIODS_SETTLE + PERIODS_MEASURED:
+        raise MeasureError(f"{checked} whole phases 2 after reset, "
+                           f"{PERIODS_SETTLE + PERIODS_MEASURED} needed")
+    return lost, checked
+
+
 def dc_level(waves):
     """Applied input as a fraction of the reference, from the bench's sources."""
     vin = float(np.mean(column(waves, "v(vin_source)")))
@@ -245,6 +273,9 @@ def run_density(folder):
     print(f"level = {level:.6f}")
     print(f"density = {density:.6f}")
     print(f"error_pct = {error_pct(density, level):.6f}")
+    lost, checked = lost_packets(waves)
+    print(f"phases_checked = {checked}")
+    print(f"lost_packets = {lost}")
     for node in ("out1", "out2"):
         low, high = settled_extremes(waves, f"v(xdut.{node})")
         print(f"{node}_min = {low:.6f}")

@@ -1,6 +1,7 @@
 * modulator_dc -- whole modulator from reset at a DC input
 * ============================================================================
-* 4 periods of reset, 64 periods to settle, 512 measured. The density is taken
+* 4 periods of reset, 64 periods to settle, 512 measured. The density and the
+* count of periods whose phase 2 never saw ready are taken
 * by benches/measure.py from the bits written here; power is every current
 * from vdd over the measured periods.
 * ============================================================================
@@ -38,7 +39,7 @@ xload     bit 0 0 vdd_load vdd_load bit_load  sky130_fd_sc_hd__inv_1
 .options abstol=1e-11 vntol=1e-5
 
 .save v(bit) v(clk) v(rst) v(vdd) v(vin_source) v(vcm_source) v(vrefp_source) v(vrefn_source)
-+     v(xdut.out1) v(xdut.out2) i(vdd)
++     v(xdut.out1) v(xdut.out2) v(xdut.ready) i(vdd)
 
 .control
 set num_threads=1
@@ -56,6 +57,6 @@ meas tran out2_peak_max max v(xdut.out2) from=266.6u to=2.2666m
 meas tran out2_peak_min min v(xdut.out2) from=266.6u to=2.2666m
 let power_uw = -idd_avg*v(vdd)[0]*1e6
 echo "power_uw = $&power_uw"
-wrdata modulator.txt v(bit) v(clk) v(rst) v(vdd) v(vin_source) v(vcm_source) v(vrefp_source) v(vrefn_source) v(xdut.out1) v(xdut.out2)
+wrdata modulator.txt v(bit) v(clk) v(rst) v(vdd) v(vin_source) v(vcm_source) v(vrefp_source) v(vrefn_source) v(xdut.out1) v(xdut.out2) v(xdut.ready)
 .endc
 .end

@@ -146,6 +146,12 @@ let skew_max_ns = vecmax(skews) * 1e9
 let lost_p1_ns = (p1don - tclkr) * 1e9
 let lost_p2_ns = (p2don - tclkf) * 1e9
 
+* worst non-overlap of the two phases
+* The selects' own gaps to the next phase are printed apart. A select that
+* is still on when the next phase closes only joins a reference to vcm or to
+* the next sample through a bottom plate whose packet is already frozen.
+let nonoverlap_ns = (gap_p2d_p1_ns lt gap_p1d_p2_ns) * gap_p2d_p1_ns + (gap_p2d_p1_ns ge gap_p1d_p2_ns) * gap_p1d_p2_ns
+
 let gaps = unitvec(6)
 let gaps[0] = gap_p2d_p1_ns
 let gaps[1] = gap_p1d_p2_ns
@@ -169,6 +175,7 @@ echo "skew_max_ns = $&skew_max_ns"
 echo "lost_p1_ns = $&lost_p1_ns"
 echo "lost_p2_ns = $&lost_p2_ns"
 echo "min_gap_ns = $&min_gap_ns"
+echo "nonoverlap_ns = $&nonoverlap_ns"
 echo "idd_ua = $&idd_ua"
 .endc
 

@@ -106,13 +106,57 @@ def test_density_command_end_to_end(tmp_path, capsys):
                "v(vdd)": np.full_like(time, VDD), "v(vin_source)": np.full_like(time, 1.1),
                "v(vcm_source)": np.full_like(time, 0.9), "v(vrefp_source)": np.full_like(time, 1.3),
                "v(vrefn_source)": np.full_like(time, 0.5), "v(xdut.out1)": np.full_like(time, 0.9),
-               "v(xdut.out2)": np.full_like(time, 0.9)}
+               "v(xdut.out2)": np.full_like(time, 0.9), "v(xdut.ready)": ready_pulses(time, [7])}
     write_waves(tmp_path / "modulator.txt", columns)
     measure.run_density(str(tmp_path))
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["level"]) == pytest.approx(0.5)
     assert float(printed["density"]) == pytest.approx(0.5, abs=2e-3)
     assert float(printed["error_pct"]) < 0.1
+    assert printed["lost_packets"] == "1"
+
+
+def ready_pulses(time, missing):
+    """ready high from 50 ns into phase 2 to its end, except in the periods listed."""
+    index = np.floor(time / PERIOD).astype(int)
+    phase = time - index * PERIOD
+    high = (phase > PERIOD / 2 + 50e-9) & (phase < PERIOD - 50e-9) & ~np.isin(index, missing)
+    return np.where(high, VDD, 0.0)
+
+
+def test_lost_packets_counts_each_missing_ready():
+    periods = 4 + 64 + 512 + 2
+    time, clock, reset = clock_and_reset(periods)
+    waves = {"time": time, "v(clk)": clock, "v(rst)": reset, "v(vdd)": np.full_like(time, VDD)}
+    for missing in ([], [10], [10, 300, 301], [300, 10]):
+        waves["v(xdut.ready)"] = ready_pulses(time, missing)
+        lost, checked = measure.lost_packets(waves)
+        assert lost == len(missing)
+        assert checked == periods - 5
+
+
+def test_lost_packets_ignores_ready_in_phase_one_and_during_reset():
+    periods = 4 + 64 + 512 + 2
+    time, clock, reset = clock_and_reset(periods)
+    phase = np.mod(time, PERIOD)
+    index = np.floor(time / PERIOD).astype(int)
+    # period 20 raises ready in phase 1 only; the reset periods never do
+    ready = ready_pulses(time, [0, 1, 2, 3, 20])
+    ready = np.where((index == 20) & (phase < PERIOD / 2), VDD, ready)
+    waves = {"time": time, "v(clk)": clock, "v(rst)": reset,
+             "v(vdd)": np.full_like(time, VDD), "v(xdut.ready)": ready}
+    assert measure.lost_packets(waves)[0] == 1
+
+
+def test_lost_packets_need_the_whole_record_and_the_ready_vector():
+    time, clock, reset = clock_and_reset(300)
+    waves = {"time": time, "v(clk)": clock, "v(rst)": reset, "v(vdd)": np.full_like(time, VDD),
+             "v(xdut.ready)": ready_pulses(time, [])}
+    with pytest.raises(measure.MeasureError):
+        measure.lost_packets(waves)
+    del waves["v(xdut.ready)"]
+    with pytest.raises(measure.MeasureError):
+        measure.lost_packets(waves)
 
 
 # ---------------------------------------------------------------- first integrator
