@@ -312,8 +312,9 @@ jump -0.655 18.6 -0.8 19.3
 jump  0.655 18.6  0.8 19.3
 
 # ---------------------------------------------------------------- folding sinks
-# Sink gates meet on one metal1 plate between the rows.
-set sink_tracks {s2 26.3 25.6 24.9 s1 31.0 31.7 32.4}
+# Sink gates meet on one metal1 plate between the rows. The vss track runs
+# between folda and foldb to shield them from each other.
+set sink_tracks {s2 25.6 26.3 24.9 s1 31.7 32.4 31.0}
 foreach {row vss folda foldb} $sink_tracks {
     foreach k {0 1 2 3 4 5 6 7 8} {
         set instance ${row}_$k
@@ -366,7 +367,7 @@ foreach y {36.0 47.7} {
 ring p -23.2 14.5 23.2 33.1
 ring n -23.9  0.6 23.9 13.6
 ring n -10.2 34.0 10.2 49.7
-foreach y {15.9 26.3 31.0} {
+foreach y {15.9 25.6 31.7} {
     via1 -23.2 $y
     via1  23.2 $y
     via2 -24.2 $y
@@ -387,13 +388,13 @@ line  7.95   8.2  15.2
 line  7.95  15.2  50.9
 line 12.345  3.5  23.5
 line 17.0    4.6  12.3
-line -0.8   19.3  25.6
-line -0.8   25.6  31.7
-line -0.8   31.7  38.1
+line -0.8   19.3  26.3
+line -0.8   26.3  32.4
+line -0.8   32.4  38.1
 line -0.8   38.1  44.4
 line  0.8   19.3  24.9
-line  0.8   24.9  32.4
-line  0.8   32.4  39.3
+line  0.8   24.9  31.0
+line  0.8   31.0  39.3
 line  0.8   39.3  45.6
 line -3.2   42.2  50.9
 line  3.2   41.5  50.9
