@@ -21,6 +21,7 @@ set devices {
     ota1_ncn    sky130_fd_pr__nfet_01v8      0.42  8    1
     ota1_ncas   sky130_fd_pr__nfet_01v8      6     2    1
 }
+
 # With one gate contact the generator shifts the diffusion off the origin, so
 # its centre is read back from the saved gate rectangles.
 proc centre {cell} {
@@ -101,8 +102,8 @@ proc label_net {name layer x y} {
 }
 
 # ---------------------------------------------------------------- devices in place
-# A flipped device has its gate contacts below the diffusion; y is the centre
-# of the diffusion.
+# y is the centre of the diffusion. A flipped device has its gate contacts
+# below it.
 proc put {cell instance x y {flip 0}} {
     set side [expr {$flip ? -1 : 1}]
     set origin [format %.3f [expr {$y - $side * [lindex $::shape($cell) 4]}]]
@@ -156,7 +157,7 @@ proc tie {instance index} {
     area metal1 $x [expr {$pad - 0.115}] $xg [expr {$pad + 0.115}]
 }
 
-# Dummy: every stripe and the gate shorted at the gate side.
+# Dummy with every stripe and the gate shorted at the gate side
 proc dummy {instance} {
     lassign [geometry $instance] xc yc side w l nf pitch pad
     bar $instance
@@ -191,6 +192,8 @@ proc ring {kind x1 y1 x2 y2} {
 # and bias, two rows of folding sinks, two rows of the input pair.
 
 # ---------------------------------------------------------------- wells
+# The input pair has a well of its own, because the schematic ties its bodies
+# to tail.
 area nwell -24.2  0.3  24.2 13.9
 area nwell -10.5 33.7  10.5 50.0
 
@@ -215,8 +218,8 @@ put ota1_nsink xmbn    6.5  19.4
 put ota1_nsink xmcsnk 12.0  19.4
 
 # ---------------------------------------------------------------- folding sinks
-# One finger a unit, interleaved; the lower row is the upper one with A and B
-# exchanged, so both sinks share the centre in x.
+# Each unit is one finger of xmsa (A) or xmsb (B). The lower row is the upper
+# one with A and B exchanged, so both sinks share the centre in x.
 set sink_rows {
     s2 27.3 0 {D B A B A B A B D}
     s1 29.9 1 {D A B A B A B A D}
@@ -229,7 +232,7 @@ foreach {row y flip pattern} $sink_rows {
 }
 
 # ---------------------------------------------------------------- input pair
-# ABBA over BAAB, a dummy at each end of both rows.
+# ABBA over BAAB with a dummy at each end of both rows
 set input_x {-8 -4.8 -1.6 1.6 4.8 8}
 set input_rows {
     t2 37.5 0 {D B A A B D}
@@ -335,7 +338,8 @@ jump -17.3 28.3 -17.3 28.9
 
 # ---------------------------------------------------------------- input pair
 # The two drain straps swap places between the rows to balance their coupling
-# to the gates.
+# to the gates. Dummies are tied to tail, the potential of their well, since a
+# dummy at vdd would forward-bias its diffusion into that well.
 set input_tracks {t2 36.0 38.1 39.3 0.6 t1 47.7 44.4 45.6 -0.6}
 set input_gates {A 42.2 B 41.5}
 foreach {row tail folda foldb offset} $input_tracks {
