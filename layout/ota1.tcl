@@ -302,15 +302,15 @@ tap xmbn 1 15.9
 tie xmbn 0
 tap xmcsnk 1 15.9
 tap xmcsnk 0 12.3
-gate xmcn   -9.0 23.5
-gate xmna   -1.8 23.5
-gate xmnb    1.8 23.5
-gate xmbn    6.5 24.2
-gate xmcsnk 12.0 24.2
+gate xmcn   -9.0 23.2
+gate xmna   -1.8 23.2
+gate xmnb    1.8 23.2
+gate xmbn    6.5 23.9
+gate xmcsnk 12.0 23.9
 track 15.2   2.785  8.15
 track 15.9 -24.4   23.36
-track 23.5  -9.16  12.545
-track 24.2 -17.5   12.16
+track 23.2  -9.16  12.545
+track 23.9 -17.5   12.16
 jump -0.655 18.6 -0.8 19.3
 jump  0.655 18.6  0.8 19.3
 
@@ -384,13 +384,13 @@ foreach y {1.9 9.4} {
 
 # ---------------------------------------------------------------- metal3 routes
 line -19.0   4.6  50.9
-line -17.3   2.9  24.2
-line -17.3  24.2  28.9
+line -17.3   2.9  23.9
+line -17.3  23.9  28.9
 line -11.0   2.9  36.0
 line -7.95   8.2  13.0
 line  7.95   8.2  15.2
 line  7.95  15.2  50.9
-line 12.345  3.5  23.5
+line 12.345  3.5  23.2
 line 17.0    4.6  12.3
 line -0.8   19.3  26.3
 line -0.8   26.3  32.4
@@ -427,8 +427,8 @@ foreach {name x y} {
     mir     0.0 13.0
     srca   -4.0  6.8
     srcb    4.0  6.8
-    nbn   -10.0 24.2
-    ncn    -5.0 23.5
+    nbn   -10.0 23.9
+    ncn    -5.0 23.2
     ncp    14.0 12.3
 } {
     label_net $name metal2 $x $y
