@@ -1,13 +1,11 @@
 * ============================================================================
 * p2d_sampler.spice -- P2D ping-pong sampling capacitors and switches
 * ============================================================================
-* csa_bot, csb_bot: bottom plates of CsA and CsB, brought out so that the
-* parent can hang its parasitic estimates on them.
 
 .subckt p2d_sampler vin vcm vrefp vrefn vg
 + p1 p1b p1d p1db p2 p2b p2d p2db
 + ar1 ar1b ar0 ar0b br1 br1b br0 br0b
-+ csa_bot csb_bot vdd vss
++ vdd vss
 
 * ---------------------------------------------------------------- CsA, 4 x 0.5 pF
 * top plate a_top faces vg in phase 2

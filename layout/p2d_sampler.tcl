@@ -1,0 +1,248 @@
+# ============================================================================
+# p2d_sampler.tcl -- CsA/CsB array and transmission gates
+# ============================================================================
+
+source layout/common.tcl
+
+# ---------------------------------------------------------------- helpers
+# Instance with its own origin (not its bounding box) at (x, y).
+proc put {cell instance x y {orient 0}} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell $orient child 0 0
+    identify $instance
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} { square m1 $x $y 0.32; square m2 $x $y 0.32; square via1 $x $y 0.26 }
+proc via2 {x y} { square m2 $x $y 0.4;  square m3 $x $y 0.4;  square via2 $x $y 0.28 }
+proc via3 {x y} { square m3 $x $y 0.5;  square m4 $x $y 0.44; square via3 $x $y 0.32 }
+
+proc vline {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc hline {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+# ---------------------------------------------------------------- devices
+device sampler_cap sky130_fd_pr__cap_mim_m3_1  {w 15.66 l 15.66}
+device sampler_nsw sky130_fd_pr__nfet_01v8_lvt {w 0.5 l 0.15 topc 0 viagb 100}
+device sampler_psw sky130_fd_pr__pfet_01v8_lvt {w 1 l 0.35 botc 0 viagb 100}
+
+file delete -force p2d_sampler.mag
+load p2d_sampler -quiet
+
+# ---------------------------------------------------------------- floorplan
+set pitch_x   25.52
+set pitch_y   18.06
+set unit_x0   9.5
+set unit_y0   51.0
+set gate_y    25.0
+set width     [expr {2 * $unit_x0 + 5 * $pitch_x}]
+
+set bus_y(b_top)   [expr {$gate_y + 14.5}]
+set bus_y(csb_bot) [expr {$gate_y + 12.0}]
+set bus_y(csa_bot) [expr {$gate_y + 9.5}]
+set bus_y(a_top)   [expr {$gate_y + 7.0}]
+set vss_rail_y     [expr {$gate_y + 17.0}]
+
+proc unit_x {column} { global unit_x0 pitch_x; expr {$unit_x0 + $column * $pitch_x} }
+proc unit_y {row}    { global unit_y0 pitch_y; expr {$unit_y0 + $row * $pitch_y} }
+
+# ---------------------------------------------------------------- capacitor array
+# ABBA over BAAB inside a ring of dummies
+array set kind {
+    1,2 A  2,2 B  3,2 B  4,2 A
+    1,1 B  2,1 A  3,1 A  4,1 B
+}
+array set top_net    {A a_top   B b_top}
+array set bottom_net {A csa_bot B csb_bot}
+
+for {set row 0} {$row < 4} {incr row} {
+    for {set column 0} {$column < 6} {incr column} {
+        put sampler_cap c${column}_${row} [unit_x $column] [unit_y $row]
+    }
+}
+
+# Each unit takes its top plate to the channel on its left (metal4) and its
+# bottom plate to the channel on its right (metal3). The upper row uses the
+# far line of a channel, which starts above the lower row's stub, so no
+# stub crosses a line of its own layer. Lines of one layer are kept 3.4 um
+# apart because a_top to b_top coupling adds input charge to B's packet only.
+set lines {}
+foreach key [array names kind] {
+    lassign [split $key ,] column row
+    set x [unit_x $column]
+    set y [unit_y $row]
+    set edge [expr {$x + 8.76}]
+    set line_x [expr {$edge + ($row == 1 ? 1.3 : 4.7)}]
+    hline m3 [expr {$edge - 0.2}] [expr {$line_x + 0.25}] [expr {$y + 4.0}] 0.6
+    lappend lines [list m3 $line_x [expr {$y + 4.3}] $bottom_net($kind($key))]
+
+    set edge [expr {[unit_x [expr {$column - 1}]] + 8.76}]
+    set line_x [expr {$edge + ($row == 1 ? 6.4 : 3.0)}]
+    hline m4 [expr {$line_x - 0.25}] [expr {$x - 8.2}] [expr {$y - 4.0}] 0.6
+    lappend lines [list m4 $line_x [expr {$y - 3.7}] $top_net($kind($key))]
+}
+
+foreach line $lines {
+    lassign $line layer x top net
+    vline $layer $x [expr {$bus_y($net) - 0.3}] $top 0.5
+    if {$layer eq "m4"} { via3 $x $bus_y($net) }
+    via2 $x $bus_y($net)
+}
+
+# ---------------------------------------------------------------- dummies
+# Both plates of every dummy on vss
+for {set row 0} {$row < 4} {incr row} {
+    for {set column 0} {$column < 6} {incr column} {
+        if {[info exists kind($column,$row)]} continue
+        set x [unit_x $column]
+        set y [unit_y $row]
+        rect m4 [expr {$x + 6.7}] [expr {$y - 7.0}] [expr {$x + 8.4}] [expr {$y + 7.0}]
+        if {$row == 3 && $column < 5} {
+            rect m3 [expr {$x + 8.5}] [expr {$y - 3.0}] [expr {[unit_x [expr {$column + 1}]] - 8.5}] [expr {$y + 3.0}]
+        }
+        if {($column == 0 || $column == 5) && $row < 3} {
+            rect m3 [expr {$x - 3.0}] [expr {$y + 7.8}] [expr {$x + 3.0}] [expr {[unit_y [expr {$row + 1}]] - 7.8}]
+        }
+        if {$row == 0} {
+            rect m3 [expr {$x - 7.0}] [expr {$vss_rail_y - 0.7}] [expr {$x + 7.0}] [expr {$y - 7.9}]
+            for {set i -6} {$i <= 6} {incr i} { via2 [expr {$x + $i}] $vss_rail_y }
+        }
+    }
+}
+hline m2 1.0 [expr {$width - 1.0}] $vss_rail_y 1.2
+
+# ---------------------------------------------------------------- transmission gates
+# name  x                    plate    outer  nfet gate  pfet gate
+set gates [list \
+    [list a_in  [expr {[unit_x 1] - 6}] csa_bot vin   p1d p1db] \
+    [list a_rp  [expr {[unit_x 1] - 2}] csa_bot vrefp ar1 ar1b] \
+    [list a_rn  [expr {[unit_x 1] + 2}] csa_bot vrefn ar0 ar0b] \
+    [list a_vcm [expr {[unit_x 2] + 1}] a_top   vcm   p1  p1b ] \
+    [list a_vg  [expr {[unit_x 2] + 5}] a_top   vg    p2  p2b ] \
+    [list b_vg  [expr {[unit_x 3] - 5}] b_top   vg    p1  p1b ] \
+    [list b_in  [expr {[unit_x 3] - 1}] b_top   vin   p2d p2db] \
+    [list b_vcm [expr {[unit_x 4] - 2}] csb_bot vcm   p2  p2b ] \
+    [list b_rn  [expr {[unit_x 4] + 2}] csb_bot vrefn br1 br1b] \
+    [list b_rp  [expr {[unit_x 4] + 6}] csb_bot vrefp br0 br0b] \
+]
+
+set y $gate_y
+set pins {}
+foreach gate $gates {
+    lassign $gate name x plate outer ngate pgate
+    put sampler_nsw n_$name $x $y
+    put sampler_psw p_$name $x [expr {$y + 3.4}] 180
+
+    foreach side {-1 1} {
+        rect m1 [expr {$x + $side * 1.55}] [expr {$y + 0.02}] [expr {$x + $side * 0.2}]  [expr {$y + 0.32}]
+        rect m1 [expr {$x + $side * 1.55}] [expr {$y + 3.4}]  [expr {$x + $side * 0.25}] [expr {$y + 3.7}]
+        vline m1 [expr {$x + $side * 1.4}] [expr {$y + 0.02}] [expr {$y + 3.7}] 0.3
+    }
+    rect m1 [expr {$x - 0.155}] [expr {$y + 2.645}] [expr {$x + 0.81}] [expr {$y + 2.875}]
+
+    via1 [expr {$x - 1.4}] [expr {$y + 0.17}]
+    via1 $x [expr {$y - 0.44}]
+    via1 [expr {$x + 0.65}] [expr {$y + 2.76}]
+    lappend pins [list $outer [expr {$x - 1.4}]  [expr {$y + 0.33}]]
+    lappend pins [list $ngate $x                 [expr {$y - 0.28}]]
+    lappend pins [list $pgate [expr {$x + 0.65}] [expr {$y + 2.92}]]
+
+    via1 [expr {$x + 1.4}] [expr {$y + 3.55}]
+    via2 [expr {$x + 1.4}] [expr {$y + 3.55}]
+    vline m3 [expr {$x + 1.4}] [expr {$y + 3.55}] [expr {$bus_y($plate) + 0.2}] 0.4
+    via2 [expr {$x + 1.4}] $bus_y($plate)
+}
+
+set first [lindex $gates 0 1]
+set last  [lindex $gates end 1]
+rect m1    1.0 [expr {$y - 1.3}] [expr {$last + 1.6}] [expr {$y - 0.765}]
+rect m1    [expr {$first - 1.6}] [expr {$y + 4.44}] [expr {$width - 1.0}] [expr {$y + 5.0}]
+rect nwell [expr {$first - 1.155}] [expr {$y + 1.98}] [expr {$last + 1.155}] [expr {$y + 4.82}]
+
+# ---------------------------------------------------------------- plate buses
+foreach net {a_top csa_bot csb_bot b_top} {
+    set xs {}
+    foreach line $lines { if {[lindex $line 3] eq $net} { lappend xs [lindex $line 1] } }
+    foreach gate $gates { if {[lindex $gate 2] eq $net} { lappend xs [expr {[lindex $gate 1] + 1.4}] } }
+    hline m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $bus_y($net) 0.6
+}
+
+# ---------------------------------------------------------------- port channel
+# One metal3 track per net below the gates; every gate pin drops to its
+# track in metal2 and every port stub rises to it.
+set ports {vin vcm vrefp vrefn vg p1 p1b p1d p1db p2 p2b p2d p2db
+           ar1 ar1b ar0 ar0b br1 br1b br0 br0b vdd vss}
+set tracks {vg vcm vin vrefp vrefn p1 p1b p2 p2b p1d p1db p2d p2db
+            ar1 ar1b ar0 ar0b br1 br1b br0 br0b}
+
+set k 0
+foreach net $tracks {
+    set track_y($net) [expr {$y - 2.5 - $k}]
+    incr k
+}
+
+foreach net $tracks {
+    set xs {}
+    foreach pin $pins { if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 1] } }
+    set wanted($net) [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+}
+
+# stubs at least 2.5 um apart and clear of every gate pin
+set order [lsort -command {apply {{a b} {
+    global wanted
+    expr {$wanted($a) < $wanted($b) ? -1 : ($wanted($a) > $wanted($b))}
+}}} $tracks]
+set x 5.0
+foreach net $order {
+    set x [expr {max($x + 2.5, $wanted($net))}]
+    for {set step 0} {$step < 100} {incr step} {
+        set clear 1
+        foreach pin $pins { if {abs([lindex $pin 1] - $x) < 0.8} { set clear 0 } }
+        if {$clear} break
+        set x [expr {$x + 0.1}]
+    }
+    set stub_x($net) $x
+}
+set stub_x(vss) 2.0
+set stub_x(vdd) [expr {$width - 2.0}]
+
+foreach net $tracks {
+    set xs [list $stub_x($net)]
+    foreach pin $pins {
+        lassign $pin pin_net pin_x pin_y
+        if {$pin_net ne $net} continue
+        lappend xs $pin_x
+        vline m2 $pin_x [expr {$track_y($net) - 0.2}] $pin_y 0.3
+        via2 $pin_x $track_y($net)
+    }
+    hline m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $track_y($net) 0.4
+    vline m2 $stub_x($net) 0 [expr {$track_y($net) + 0.2}] 0.5
+    via2 $stub_x($net) $track_y($net)
+}
+
+# ---------------------------------------------------------------- supplies
+vline m2 $stub_x(vss) 0 [expr {$vss_rail_y + 0.6}] 2.0
+rect via1 [expr {$stub_x(vss) - 0.8}] [expr {$y - 1.16}] [expr {$stub_x(vss) + 0.8}] [expr {$y - 0.9}]
+vline m2 $stub_x(vdd) 0 [expr {$y + 5.0}] 2.0
+rect via1 [expr {$stub_x(vdd) - 0.8}] [expr {$y + 4.59}] [expr {$stub_x(vdd) + 0.8}] [expr {$y + 4.85}]
+
+# ---------------------------------------------------------------- ports
+set number 1
+foreach net $ports {
+    set half [expr {$net eq "vdd" || $net eq "vss" ? 1.0 : 0.25}]
+    pin $net m2 [expr {$stub_x($net) - $half}] 0 [expr {$stub_x($net) + $half}] 1.0 $number
+    incr number
+}
+
+finish p2d_sampler
+quit -noprompt
