@@ -1,11 +1,8 @@
 * ============================================================================
 * integrator1_feedback.spice -- reversed Ci1, compensation pair and reset
 * ============================================================================
-* plate1, plate2: the two plates of Ci1; cc1_bot, cc2_bot: the compensation
-* capacitors' bottom plates. All are brought out for the parent's estimates.
 
-.subckt integrator1_feedback vg out1 vcm p1 p1b p2 p2b rst
-+ plate1 plate2 cc1_bot cc2_bot vdd vss
+.subckt integrator1_feedback vg out1 vcm p1 p1b p2 p2b rst vdd vss
 
 * ---------------------------------------------------------------- Ci1, 28 x 0.5 pF
 * Half of the units face each way, so both plates carry the same bottom-plate

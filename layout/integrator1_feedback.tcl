@@ -1,0 +1,407 @@
+# ============================================================================
+# integrator1_feedback.tcl -- Ci1 and Cc array, reversal and reset switches
+# ============================================================================
+
+source layout/common.tcl
+
+# ---------------------------------------------------------------- helpers
+# Instance with its own origin (not its bounding box) at (x, y).
+proc put {cell instance x y {orient 0}} {
+    box values ${x}um ${y}um ${x}um ${y}um
+    getcell $cell $orient child 0 0
+    identify $instance
+}
+
+proc square {layer x y size} {
+    set half [expr {$size / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+proc via1 {x y} { square m1 $x $y 0.32; square m2 $x $y 0.32; square via1 $x $y 0.26 }
+proc via2 {x y} { square m2 $x $y 0.4;  square m3 $x $y 0.4;  square via2 $x $y 0.28 }
+proc via3 {x y} { square m3 $x $y 0.5;  square m4 $x $y 0.44; square via3 $x $y 0.32 }
+
+proc vline {layer x y1 y2 width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2)}] [expr {$x + $half}] [expr {max($y1, $y2)}]
+}
+
+proc hline {layer x1 x2 y width} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2)}] [expr {$y - $half}] [expr {max($x1, $x2)}] [expr {$y + $half}]
+}
+
+# ---------------------------------------------------------------- devices
+device feedback_ci   sky130_fd_pr__cap_mim_m3_1  {w 15.66 l 15.66}
+device feedback_cc   sky130_fd_pr__cap_mim_m3_1  {w 5.97 l 5.97}
+device feedback_nsw  sky130_fd_pr__nfet_01v8_lvt {w 0.5 l 0.15 topc 0 viagb 100}
+device feedback_psw  sky130_fd_pr__pfet_01v8_lvt {w 1 l 0.35 botc 0 viagb 100}
+device feedback_nrst sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.15 topc 0 viagb 100}
+device feedback_prst sky130_fd_pr__pfet_01v8_lvt {w 8 l 0.35 botc 0 viagb 100}
+device feedback_ninv sky130_fd_pr__nfet_01v8     {w 0.42 l 0.15 topc 0 viagb 100}
+device feedback_pinv sky130_fd_pr__pfet_01v8     {w 0.84 l 0.15 botc 0 viagb 100}
+
+file delete -force integrator1_feedback.mag
+load integrator1_feedback -quiet
+
+# ---------------------------------------------------------------- floorplan
+set pitch_x   24.52
+set pitch_y   18.06
+set channel   7.0
+set unit_x0   9.5
+set gate_y    12.0
+set unit_y0   [expr {$gate_y + 35.5}]
+set width     [expr {2 * $unit_x0 + 7 * $pitch_x}]
+
+set bus_y(plate1)  [expr {$gate_y + 23.5}]
+set bus_y(plate2)  [expr {$gate_y + 21.5}]
+set bus_y(cc1_top) [expr {$gate_y + 19.5}]
+set bus_y(cc2_top) [expr {$gate_y + 19.5}]
+set bus_y(cc1_bot) [expr {$gate_y + 17.5}]
+set bus_y(cc2_bot) [expr {$gate_y + 17.5}]
+set vss_rail_y     [expr {$gate_y + 26.0}]
+
+proc unit_x {column} { global unit_x0 pitch_x; expr {$unit_x0 + $column * $pitch_x} }
+proc unit_y {row}    { global unit_y0 pitch_y; expr {$unit_y0 + $row * $pitch_y} }
+proc channel_x {k}   { expr {[unit_x $k] + 8.76} }
+
+# ---------------------------------------------------------------- capacitor array
+# P has its top plate on plate1, Q on plate2. Each row is mirrored about
+# the centre and the rows are weighted so both orientations share one
+# centroid. The Cc pair takes the two corners of the lowest row.
+set pattern {
+    {. Q P P Q .}
+    {P Q P P Q P}
+    {Q P Q Q P Q}
+    {Q P Q Q P Q}
+    {P Q P P Q P}
+}
+array set top_net    {P plate1 Q plate2}
+array set bottom_net {P plate2 Q plate1}
+
+for {set row 0} {$row < 7} {incr row} {
+    for {set column 0} {$column < 8} {incr column} {
+        set kind($column,$row) D
+    }
+}
+for {set row 1} {$row <= 5} {incr row} {
+    for {set column 1} {$column <= 6} {incr column} {
+        set kind($column,$row) [lindex $pattern [expr {$row - 1}] [expr {$column - 1}]]
+    }
+}
+set kind(1,1) cc1
+set kind(6,1) cc2
+
+foreach key [array names kind] {
+    lassign [split $key ,] column row
+    set cell [expr {[string match cc* $kind($key)] ? "feedback_cc" : "feedback_ci"}]
+    put $cell c${column}_${row} [unit_x $column] [unit_y $row]
+}
+
+# Every channel holds a metal3 and a metal4 line for the two plates, with
+# the layers swapped from one channel to the next so that plate1 and plate2
+# see the same wiring. A top plate bound for the metal3 line drops through
+# a via3 beside its unit; a bottom plate bound for the metal4 line leaves
+# from the kit's metal4 strip.
+proc line_net {k layer} {
+    if {($k % 2 == 0) == ($layer eq "m3")} { return plate2 }
+    return plate1
+}
+
+foreach key [array names kind] {
+    lassign [split $key ,] column row
+    if {$kind($key) ni {P Q}} continue
+    set x [unit_x $column]
+    set y [unit_y $row]
+
+    set net $bottom_net($kind($key))
+    set edge [channel_x $column]
+    set stub_y [expr {$y + 4.0}]
+    if {[line_net $column m3] eq $net} {
+        hline m3 [expr {$x + 8.56}] [expr {$edge + 2.45}] $stub_y 0.6
+        lappend lines [list m3 [expr {$edge + 2.2}] [expr {$stub_y + 0.3}] $net]
+    } else {
+        hline m4 [expr {$x + 8.3}] [expr {$edge + 3.75}] $stub_y 0.6
+        lappend lines [list m4 [expr {$edge + 3.5}] [expr {$stub_y + 0.3}] $net]
+    }
+
+    set net $top_net($kind($key))
+    set edge [channel_x [expr {$column - 1}]]
+    set stub_y [expr {$y - 4.0}]
+    if {[line_net [expr {$column - 1}] m4] eq $net} {
+        hline m4 [expr {$edge + 3.25}] [expr {$x - 8.2}] $stub_y 0.6
+        lappend lines [list m4 [expr {$edge + 3.5}] [expr {$stub_y + 0.3}] $net]
+    } else {
+        hline m4 [expr {$edge + 4.55}] [expr {$x - 8.2}] $stub_y 0.6
+        via3 [expr {$edge + 4.8}] $stub_y
+        hline m3 [expr {$edge + 1.95}] [expr {$edge + 4.8}] $stub_y 0.6
+        lappend lines [list m3 [expr {$edge + 2.2}] [expr {$stub_y + 0.3}] $net]
+    }
+}
+
+# compensation pair
+foreach {name column} {cc1 1 cc2 6} {
+    set x [unit_x $column]
+    set y [unit_y 1]
+    set edge [channel_x $column]
+    hline m3 [expr {$x + 3.7}] [expr {$edge + 1.15}] [expr {$y + 1.5}] 0.6
+    lappend lines [list m3 [expr {$edge + 0.9}] [expr {$y + 1.8}] ${name}_bot]
+    set edge [channel_x [expr {$column - 1}]]
+    hline m4 [expr {$edge + 5.75}] [expr {$x - 3.3}] [expr {$y - 1.5}] 0.6
+    lappend lines [list m4 [expr {$edge + 6.0}] [expr {$y - 1.2}] ${name}_top]
+}
+
+# one line per layer and x, as tall as its highest stub
+foreach line $lines {
+    lassign $line layer x top net
+    set id "$layer,$x"
+    if {![info exists line_top($id)] || $top > $line_top($id)} {
+        set line_top($id) $top
+        set line_owner($id) $net
+    }
+}
+foreach id [array names line_top] {
+    lassign [split $id ,] layer x
+    set net $line_owner($id)
+    vline $layer $x [expr {$bus_y($net) - 0.3}] $line_top($id) 0.5
+    if {$layer eq "m4"} { via3 $x $bus_y($net) }
+    via2 $x $bus_y($net)
+    lappend bus_x($net) $x
+}
+
+# ---------------------------------------------------------------- dummies
+# Both plates of every dummy on vss
+for {set row 0} {$row < 7} {incr row} {
+    for {set column 0} {$column < 8} {incr column} {
+        if {$kind($column,$row) ne "D"} continue
+        set x [unit_x $column]
+        set y [unit_y $row]
+        rect m4 [expr {$x + 6.7}] [expr {$y - 7.0}] [expr {$x + 8.4}] [expr {$y + 7.0}]
+        if {$row == 6 && $column < 7} {
+            rect m3 [expr {$x + 8.5}] [expr {$y - 3.0}] [expr {[unit_x [expr {$column + 1}]] - 8.5}] [expr {$y + 3.0}]
+        }
+        if {($column == 0 || $column == 7) && $row < 6} {
+            rect m3 [expr {$x - 3.0}] [expr {$y + 7.8}] [expr {$x + 3.0}] [expr {[unit_y [expr {$row + 1}]] - 7.8}]
+        }
+        if {$row == 0} {
+            rect m3 [expr {$x - 7.0}] [expr {$vss_rail_y - 0.7}] [expr {$x + 7.0}] [expr {$y - 7.9}]
+            for {set i -6} {$i <= 6} {incr i} { via2 [expr {$x + $i}] $vss_rail_y }
+        }
+    }
+}
+hline m2 1.0 [expr {$width - 1.0}] $vss_rail_y 1.2
+
+# ---------------------------------------------------------------- switches
+# Transmission gate: nfet below, pfet turned over above it, both gates
+# brought down in metal2 and the plate side taken up in metal3.
+proc switch_pair {name x y plate outer ngate pgate} {
+    global pins rising
+    put feedback_nsw n_$name $x $y
+    put feedback_psw p_$name $x [expr {$y + 3.4}] 180
+    foreach side {-1 1} {
+        rect m1 [expr {$x + $side * 1.55}] [expr {$y + 0.02}] [expr {$x + $side * 0.2}]  [expr {$y + 0.32}]
+        rect m1 [expr {$x + $side * 1.55}] [expr {$y + 3.4}]  [expr {$x + $side * 0.25}] [expr {$y + 3.7}]
+        vline m1 [expr {$x + $side * 1.4}] [expr {$y + 0.02}] [expr {$y + 3.7}] 0.3
+    }
+    rect m1 [expr {$x - 0.155}] [expr {$y + 2.645}] [expr {$x + 0.81}] [expr {$y + 2.875}]
+    via1 [expr {$x - 1.4}] [expr {$y + 0.17}]
+    via1 $x [expr {$y - 0.44}]
+    via1 [expr {$x + 0.65}] [expr {$y + 2.76}]
+    via1 [expr {$x + 1.4}] [expr {$y + 3.55}]
+    via2 [expr {$x + 1.4}] [expr {$y + 3.55}]
+    lappend pins   [list $outer [expr {$x - 1.4}]  [expr {$y + 0.33}]]
+    lappend pins   [list $ngate $x                 [expr {$y - 0.28}]]
+    lappend pins   [list $pgate [expr {$x + 0.65}] [expr {$y + 2.92}]]
+    lappend rising [list $plate [expr {$x + 1.4}]  [expr {$y + 3.55}]]
+}
+
+# rst inverter: sources on the rails, drains joined on the right
+proc inverter {x y} {
+    global pins
+    put feedback_ninv n_inv $x $y
+    put feedback_pinv p_inv $x [expr {$y + 3.4}] 180
+    rect m1 [expr {$x - 1.55}] [expr {$y + 0.02}] [expr {$x - 0.2}] [expr {$y + 0.32}]
+    vline m1 [expr {$x - 1.4}] [expr {$y - 0.9}] [expr {$y + 0.32}] 0.3
+    rect m1 [expr {$x - 1.55}] [expr {$y + 3.4}] [expr {$x - 0.2}] [expr {$y + 3.7}]
+    vline m1 [expr {$x - 1.4}] [expr {$y + 3.4}] [expr {$y + 4.6}] 0.3
+    rect m1 [expr {$x + 1.55}] [expr {$y + 0.02}] [expr {$x + 0.2}] [expr {$y + 0.32}]
+    rect m1 [expr {$x + 1.55}] [expr {$y + 3.4}] [expr {$x + 0.2}] [expr {$y + 3.7}]
+    vline m1 [expr {$x + 1.4}] [expr {$y + 0.02}] [expr {$y + 3.7}] 0.3
+    rect m1 [expr {$x - 0.145}] [expr {$y + 2.725}] [expr {$x + 0.81}] [expr {$y + 2.955}]
+    via1 $x [expr {$y - 0.37}]
+    via1 [expr {$x + 0.65}] [expr {$y + 2.84}]
+    via1 [expr {$x + 1.4}] [expr {$y + 0.17}]
+    lappend pins [list rst $x                 [expr {$y - 0.21}]]
+    lappend pins [list rst [expr {$x + 0.65}] [expr {$y + 3.0}]]
+}
+
+# Reset switch across Ci1. The pfet stands taller than the gates, so its
+# drains go up in metal2 past the vdd rail, and rstb comes in under the
+# nfet from the inverter on the left.
+proc reset_switch {x y inverter_x} {
+    global pins rising
+    put feedback_nrst n_rst $x [expr {$y + 2.0}]
+    put feedback_prst p_rst $x [expr {$y + 10.65}] 180
+    rect m1 [expr {$x - 0.765}] [expr {$y - 1.0}] [expr {$x + 0.765}] [expr {$y - 0.515}]
+    via1 $x [expr {$y - 0.18}]
+    lappend pins [list rst $x [expr {$y - 0.02}]]
+
+    foreach side {-1 1} plate {plate1 plate2} {
+        set edge [expr {$x + $side * 1.4}]
+        rect m1 [expr {$x + $side * 1.55}] [expr {$y + 1.0}] [expr {$x + $side * 0.2}]  [expr {$y + 1.3}]
+        rect m1 [expr {$x + $side * 1.55}] [expr {$y + 9.7}] [expr {$x + $side * 0.25}] [expr {$y + 10.0}]
+        via1 $edge [expr {$y + 1.15}]
+        via1 $edge [expr {$y + 9.85}]
+        vline m2 $edge [expr {$y + 1.15}] [expr {$y + 9.85}] 0.3
+        via2 $edge [expr {$y + 9.85}]
+        lappend rising [list $plate $edge [expr {$y + 9.85}]]
+    }
+
+    rect m1 [expr {$x - 0.81}] [expr {$y + 6.395}] [expr {$x + 0.155}] [expr {$y + 6.625}]
+    via1 [expr {$x - 0.65}] [expr {$y + 6.51}]
+    vline m2 [expr {$x - 0.65}] [expr {$y - 0.9}] [expr {$y + 6.51}] 0.3
+    hline m2 [expr {$inverter_x + 1.4}] [expr {$x - 0.65}] [expr {$y - 0.9}] 0.3
+    vline m2 [expr {$inverter_x + 1.4}] [expr {$y - 0.9}] [expr {$y + 0.17}] 0.3
+
+    rect m1 [expr {$x + 0.6}] [expr {$y + 15.19}] [expr {$x + 2.7}] [expr {$y + 15.45}]
+    rect m1 [expr {$x + 2.3}] [expr {$y + 4.44}] [expr {$x + 2.7}] [expr {$y + 15.45}]
+}
+
+# name  plate    outer  nfet gate  pfet gate
+set elements {
+    {c1o  cc1_bot  out1  p1  p1b}
+    {c1m  cc1_top  vcm   p1  p1b}
+    {c1n  cc1_bot  vcm   p2  p2b}
+    {c1g  cc1_top  vg    p2  p2b}
+    {r1g  plate1   vg    p1  p1b}
+    {r1o  plate1   out1  p2  p2b}
+    {inv}
+    {rst}
+    {r2o  plate2   out1  p1  p1b}
+    {r2g  plate2   vg    p2  p2b}
+    {c2g  cc2_top  vg    p1  p1b}
+    {c2n  cc2_bot  vcm   p1  p1b}
+    {c2m  cc2_top  vcm   p2  p2b}
+    {c2o  cc2_bot  out1  p2  p2b}
+}
+
+# Rising metal3 must clear the channel lines coming down.
+proc clear_of_channels {xs} {
+    foreach x $xs {
+        for {set k 0} {$k < 7} {incr k} {
+            set edge [channel_x $k]
+            if {$x > $edge - 0.2 && $x < $edge + 7.2} { return 0 }
+        }
+    }
+    return 1
+}
+
+set y $gate_y
+set pins {}
+set rising {}
+set x [expr {$width / 2.0 - 27.0}]
+foreach element $elements {
+    set name [lindex $element 0]
+    switch $name {
+        inv     { set risers {} }
+        rst     { set risers [list [expr {$x - 1.4}] [expr {$x + 1.4}]] }
+        default { set risers [list [expr {$x + 1.4}]] }
+    }
+    for {set step 0} {$step < 100 && ![clear_of_channels $risers]} {incr step} {
+        set x [expr {$x + 0.5}]
+        set risers [lmap r $risers {expr {$r + 0.5}}]
+    }
+    switch $name {
+        inv     { inverter $x $y; set inverter_x $x }
+        rst     { reset_switch $x $y $inverter_x; set x [expr {$x + 1.0}] }
+        default { switch_pair $name $x $y {*}[lrange $element 1 end] }
+    }
+    set position($name) $x
+    set x [expr {$x + 4.0}]
+}
+
+set first $position(c1o)
+set last  $position(c2o)
+rect m1 1.0 [expr {$y - 1.3}] [expr {$last + 1.6}] [expr {$y - 0.765}]
+rect m1 [expr {$first - 1.6}] [expr {$y + 4.44}] [expr {$width - 1.0}] [expr {$y + 5.0}]
+
+foreach riser $rising {
+    lassign $riser net x bottom
+    vline m3 $x $bottom [expr {$bus_y($net) + 0.2}] 0.4
+    via2 $x $bus_y($net)
+    lappend bus_x($net) $x
+}
+
+# ---------------------------------------------------------------- buses
+foreach net [array names bus_x] {
+    set xs $bus_x($net)
+    hline m2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] $bus_y($net) 0.6
+}
+
+# ---------------------------------------------------------------- port channel
+# One metal3 track per net below the switches; every switch pin drops to
+# its track in metal2 and every port stub rises to it.
+set ports  {vg out1 vcm p1 p1b p2 p2b rst vdd vss}
+set tracks {vg out1 vcm p1 p1b p2 p2b rst}
+
+set k 0
+foreach net $tracks {
+    set track_y($net) [expr {$y - 2.5 - $k}]
+    incr k
+}
+
+foreach net $tracks {
+    set xs {}
+    foreach pin $pins { if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 1] } }
+    set wanted($net) [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+}
+
+# stubs at least 2.5 um apart and clear of every switch pin
+set order [lsort -command {apply {{a b} {
+    global wanted
+    expr {$wanted($a) < $wanted($b) ? -1 : ($wanted($a) > $wanted($b))}
+}}} $tracks]
+set x 5.0
+foreach net $order {
+    set x [expr {max($x + 2.5, $wanted($net))}]
+    for {set step 0} {$step < 100} {incr step} {
+        set clear 1
+        foreach pin $pins { if {abs([lindex $pin 1] - $x) < 0.8} { set clear 0 } }
+        if {$clear} break
+        set x [expr {$x + 0.1}]
+    }
+    set stub_x($net) $x
+}
+set stub_x(vss) 2.0
+set stub_x(vdd) [expr {$width - 2.0}]
+
+foreach net $tracks {
+    set xs [list $stub_x($net)]
+    foreach pin $pins {
+        lassign $pin pin_net pin_x pin_y
+        if {$pin_net ne $net} continue
+        lappend xs $pin_x
+        vline m2 $pin_x [expr {$track_y($net) - 0.2}] $pin_y 0.3
+        via2 $pin_x $track_y($net)
+    }
+    hline m3 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] $track_y($net) 0.4
+    vline m2 $stub_x($net) 0 [expr {$track_y($net) + 0.2}] 0.5
+    via2 $stub_x($net) $track_y($net)
+}
+
+# ---------------------------------------------------------------- supplies
+vline m2 $stub_x(vss) 0 [expr {$vss_rail_y + 0.6}] 2.0
+rect via1 [expr {$stub_x(vss) - 0.8}] [expr {$y - 1.16}] [expr {$stub_x(vss) + 0.8}] [expr {$y - 0.9}]
+vline m2 $stub_x(vdd) 0 [expr {$y + 5.0}] 2.0
+rect via1 [expr {$stub_x(vdd) - 0.8}] [expr {$y + 4.59}] [expr {$stub_x(vdd) + 0.8}] [expr {$y + 4.85}]
+
+# ---------------------------------------------------------------- ports
+set number 1
+foreach net $ports {
+    set half [expr {$net eq "vdd" || $net eq "vss" ? 1.0 : 0.25}]
+    pin $net m2 [expr {$stub_x($net) - $half}] 0 [expr {$stub_x($net) + $half}] 1.0 $number
+    incr number
+}
+
+finish integrator1_feedback
+quit -noprompt
