@@ -32,8 +32,15 @@ proc hline {layer x1 x2 y width} {
 }
 
 # ---------------------------------------------------------------- devices
+# Old copies are removed first, because the generator paints over a cell
+# that load finds on disk and a changed size would leave stale geometry.
+file delete -force {*}[glob -nocomplain integrator1_feedback.mag feedback_*.mag]
+
+# Cc side must follow xcc1 and xcc2 in the schematic.
+set cc_side 5.97
+
 device feedback_ci   sky130_fd_pr__cap_mim_m3_1  {w 15.66 l 15.66}
-device feedback_cc   sky130_fd_pr__cap_mim_m3_1  {w 5.97 l 5.97}
+device feedback_cc   sky130_fd_pr__cap_mim_m3_1  [list w $cc_side l $cc_side]
 device feedback_nsw  sky130_fd_pr__nfet_01v8_lvt {w 0.5 l 0.15 topc 0 viagb 100}
 device feedback_psw  sky130_fd_pr__pfet_01v8_lvt {w 1 l 0.35 botc 0 viagb 100}
 device feedback_nrst sky130_fd_pr__nfet_01v8_lvt {w 4 l 0.15 topc 0 viagb 100}
@@ -41,14 +48,12 @@ device feedback_prst sky130_fd_pr__pfet_01v8_lvt {w 8 l 0.35 botc 0 viagb 100}
 device feedback_ninv sky130_fd_pr__nfet_01v8     {w 0.42 l 0.15 topc 0 viagb 100}
 device feedback_pinv sky130_fd_pr__pfet_01v8     {w 0.84 l 0.15 botc 0 viagb 100}
 
-file delete -force integrator1_feedback.mag
 load integrator1_feedback -quiet
 
 # ---------------------------------------------------------------- floorplan
 set pitch_x   24.52
 set pitch_y   18.06
-set channel   7.0
-set unit_x0   9.5
+set unit_x0   8.76
 set gate_y    12.0
 set unit_y0   [expr {$gate_y + 35.5}]
 set width     [expr {2 * $unit_x0 + 7 * $pitch_x}]
@@ -66,9 +71,10 @@ proc unit_y {row}    { global unit_y0 pitch_y; expr {$unit_y0 + $row * $pitch_y}
 proc channel_x {k}   { expr {[unit_x $k] + 8.76} }
 
 # ---------------------------------------------------------------- capacitor array
-# P has its top plate on plate1, Q on plate2. Each row is mirrored about
-# the centre and the rows are weighted so both orientations share one
-# centroid. The Cc pair takes the two corners of the lowest row.
+# P has its top plate on plate1, Q on plate2 (lowest row first). Each row
+# is mirrored about the centre and the rows are weighted so that both
+# orientations share one centroid. The Cc pair takes the two corners of
+# the lowest row.
 set pattern {
     {. Q P P Q .}
     {P Q P P Q P}
@@ -101,7 +107,7 @@ foreach key [array names kind] {
 # Every channel holds a metal3 and a metal4 line for the two plates, with
 # the layers swapped from one channel to the next so that plate1 and plate2
 # see the same wiring. A top plate bound for the metal3 line drops through
-# a via3 beside its unit; a bottom plate bound for the metal4 line leaves
+# a via3 beside its unit. A bottom plate bound for the metal4 line leaves
 # from the kit's metal4 strip.
 proc line_net {k layer} {
     if {($k % 2 == 0) == ($layer eq "m3")} { return plate2 }
@@ -144,10 +150,10 @@ foreach {name column} {cc1 1 cc2 6} {
     set x [unit_x $column]
     set y [unit_y 1]
     set edge [channel_x $column]
-    hline m3 [expr {$x + 3.7}] [expr {$edge + 1.15}] [expr {$y + 1.5}] 0.6
+    hline m3 [expr {$x + $cc_side / 2 + 0.7}] [expr {$edge + 1.15}] [expr {$y + 1.5}] 0.6
     lappend lines [list m3 [expr {$edge + 0.9}] [expr {$y + 1.8}] ${name}_bot]
     set edge [channel_x [expr {$column - 1}]]
-    hline m4 [expr {$edge + 5.75}] [expr {$x - 3.3}] [expr {$y - 1.5}] 0.6
+    hline m4 [expr {$edge + 5.75}] [expr {$x - $cc_side / 2 - 0.3}] [expr {$y - 1.5}] 0.6
     lappend lines [list m4 [expr {$edge + 6.0}] [expr {$y - 1.2}] ${name}_top]
 }
 
@@ -215,7 +221,7 @@ proc switch_pair {name x y plate outer ngate pgate} {
     lappend rising [list $plate [expr {$x + 1.4}]  [expr {$y + 3.55}]]
 }
 
-# rst inverter: sources on the rails, drains joined on the right
+# rst inverter
 proc inverter {x y} {
     global pins
     put feedback_ninv n_inv $x $y
@@ -235,7 +241,7 @@ proc inverter {x y} {
     lappend pins [list rst [expr {$x + 0.65}] [expr {$y + 3.0}]]
 }
 
-# Reset switch across Ci1. The pfet stands taller than the gates, so its
+# Reset switch across Ci1. The pfet is taller than a transmission gate, so its
 # drains go up in metal2 past the vdd rail, and rstb comes in under the
 # nfet from the inverter on the left.
 proc reset_switch {x y inverter_x} {
@@ -267,61 +273,38 @@ proc reset_switch {x y inverter_x} {
     rect m1 [expr {$x + 2.3}] [expr {$y + 4.44}] [expr {$x + 2.7}] [expr {$y + 15.45}]
 }
 
-# name  plate    outer  nfet gate  pfet gate
-set elements {
-    {c1o  cc1_bot  out1  p1  p1b}
-    {c1m  cc1_top  vcm   p1  p1b}
-    {c1n  cc1_bot  vcm   p2  p2b}
-    {c1g  cc1_top  vg    p2  p2b}
-    {r1g  plate1   vg    p1  p1b}
-    {r1o  plate1   out1  p2  p2b}
-    {inv}
-    {rst}
-    {r2o  plate2   out1  p1  p1b}
-    {r2g  plate2   vg    p2  p2b}
-    {c2g  cc2_top  vg    p1  p1b}
-    {c2n  cc2_bot  vcm   p1  p1b}
-    {c2m  cc2_top  vcm   p2  p2b}
-    {c2o  cc2_bot  out1  p2  p2b}
-}
-
-# Rising metal3 must clear the channel lines coming down.
-proc clear_of_channels {xs} {
-    foreach x $xs {
-        for {set k 0} {$k < 7} {incr k} {
-            set edge [channel_x $k]
-            if {$x > $edge - 0.2 && $x < $edge + 7.2} { return 0 }
-        }
-    }
-    return 1
-}
+# Switches sit under columns 2 to 5, mirrored about the centre, so that their
+# metal3 risers stay clear of the channel lines coming down.
+# name  x                           plate    outer  nfet gate, pfet gate
+set switches [list \
+    [list c1o [expr {[unit_x 2] - 6}]  cc1_bot  out1  p1  p1b] \
+    [list c1m [expr {[unit_x 2] - 2}]  cc1_top  vcm   p1  p1b] \
+    [list c1n [expr {[unit_x 2] + 2}]  cc1_bot  vcm   p2  p2b] \
+    [list c1g [expr {[unit_x 2] + 6}]  cc1_top  vg    p2  p2b] \
+    [list r1g [expr {[unit_x 3] - 6}]  plate1   vg    p1  p1b] \
+    [list r1o [expr {[unit_x 3] - 2}]  plate1   out1  p2  p2b] \
+    [list r2o [expr {[unit_x 4]}]      plate2   out1  p1  p1b] \
+    [list r2g [expr {[unit_x 4] + 4}]  plate2   vg    p2  p2b] \
+    [list c2g [expr {[unit_x 5] - 6}]  cc2_top  vg    p1  p1b] \
+    [list c2n [expr {[unit_x 5] - 2}]  cc2_bot  vcm   p1  p1b] \
+    [list c2m [expr {[unit_x 5] + 2}]  cc2_top  vcm   p2  p2b] \
+    [list c2o [expr {[unit_x 5] + 6}]  cc2_bot  out1  p2  p2b] \
+]
+set inverter_x [expr {[unit_x 3] + 2}]
+set reset_x    [expr {[unit_x 4] - 5}]
 
 set y $gate_y
 set pins {}
 set rising {}
-set x [expr {$width / 2.0 - 27.0}]
-foreach element $elements {
-    set name [lindex $element 0]
-    switch $name {
-        inv     { set risers {} }
-        rst     { set risers [list [expr {$x - 1.4}] [expr {$x + 1.4}]] }
-        default { set risers [list [expr {$x + 1.4}]] }
-    }
-    for {set step 0} {$step < 100 && ![clear_of_channels $risers]} {incr step} {
-        set x [expr {$x + 0.5}]
-        set risers [lmap r $risers {expr {$r + 0.5}}]
-    }
-    switch $name {
-        inv     { inverter $x $y; set inverter_x $x }
-        rst     { reset_switch $x $y $inverter_x; set x [expr {$x + 1.0}] }
-        default { switch_pair $name $x $y {*}[lrange $element 1 end] }
-    }
-    set position($name) $x
-    set x [expr {$x + 4.0}]
+foreach switch $switches {
+    lassign $switch name x
+    switch_pair $name $x $y {*}[lrange $switch 2 end]
 }
+inverter $inverter_x $y
+reset_switch $reset_x $y $inverter_x
 
-set first $position(c1o)
-set last  $position(c2o)
+set first [lindex $switches 0 1]
+set last  [lindex $switches end 1]
 rect m1 1.0 [expr {$y - 1.3}] [expr {$last + 1.6}] [expr {$y - 0.765}]
 rect m1 [expr {$first - 1.6}] [expr {$y + 4.44}] [expr {$width - 1.0}] [expr {$y + 5.0}]
 
@@ -339,8 +322,8 @@ foreach net [array names bus_x] {
 }
 
 # ---------------------------------------------------------------- port channel
-# One metal3 track per net below the switches; every switch pin drops to
-# its track in metal2 and every port stub rises to it.
+# One metal3 track per net runs below the switches. Every switch pin drops
+# to its track in metal2 and every port stub rises to it.
 set ports  {vg out1 vcm p1 p1b p2 p2b rst vdd vss}
 set tracks {vg out1 vcm p1 p1b p2 p2b rst}
 

@@ -32,17 +32,20 @@ proc hline {layer x1 x2 y width} {
 }
 
 # ---------------------------------------------------------------- devices
+# Old copies are removed first, because the generator paints over a cell
+# that load finds on disk and a changed size would leave stale geometry.
+file delete -force {*}[glob -nocomplain p2d_sampler.mag sampler_*.mag]
+
 device sampler_cap sky130_fd_pr__cap_mim_m3_1  {w 15.66 l 15.66}
 device sampler_nsw sky130_fd_pr__nfet_01v8_lvt {w 0.5 l 0.15 topc 0 viagb 100}
 device sampler_psw sky130_fd_pr__pfet_01v8_lvt {w 1 l 0.35 botc 0 viagb 100}
 
-file delete -force p2d_sampler.mag
 load p2d_sampler -quiet
 
 # ---------------------------------------------------------------- floorplan
 set pitch_x   25.52
 set pitch_y   18.06
-set unit_x0   9.5
+set unit_x0   8.76
 set unit_y0   51.0
 set gate_y    25.0
 set width     [expr {2 * $unit_x0 + 5 * $pitch_x}]
@@ -75,7 +78,7 @@ for {set row 0} {$row < 4} {incr row} {
 # bottom plate to the channel on its right (metal3). The upper row uses the
 # far line of a channel, which starts above the lower row's stub, so no
 # stub crosses a line of its own layer. Lines of one layer are kept 3.4 um
-# apart because a_top to b_top coupling adds input charge to B's packet only.
+# apart, because a_top to b_top coupling carries vin into vg.
 set lines {}
 foreach key [array names kind] {
     lassign [split $key ,] column row
@@ -122,7 +125,30 @@ for {set row 0} {$row < 4} {incr row} {
 hline m2 1.0 [expr {$width - 1.0}] $vss_rail_y 1.2
 
 # ---------------------------------------------------------------- transmission gates
-# name  x                    plate    outer  nfet gate  pfet gate
+# Transmission gate: nfet below, pfet turned over above it, both gates
+# brought down in metal2 and the plate side taken up in metal3.
+proc switch_pair {name x y plate outer ngate pgate} {
+    global pins rising
+    put sampler_nsw n_$name $x $y
+    put sampler_psw p_$name $x [expr {$y + 3.4}] 180
+    foreach side {-1 1} {
+        rect m1 [expr {$x + $side * 1.55}] [expr {$y + 0.02}] [expr {$x + $side * 0.2}]  [expr {$y + 0.32}]
+        rect m1 [expr {$x + $side * 1.55}] [expr {$y + 3.4}]  [expr {$x + $side * 0.25}] [expr {$y + 3.7}]
+        vline m1 [expr {$x + $side * 1.4}] [expr {$y + 0.02}] [expr {$y + 3.7}] 0.3
+    }
+    rect m1 [expr {$x - 0.155}] [expr {$y + 2.645}] [expr {$x + 0.81}] [expr {$y + 2.875}]
+    via1 [expr {$x - 1.4}] [expr {$y + 0.17}]
+    via1 $x [expr {$y - 0.44}]
+    via1 [expr {$x + 0.65}] [expr {$y + 2.76}]
+    via1 [expr {$x + 1.4}] [expr {$y + 3.55}]
+    via2 [expr {$x + 1.4}] [expr {$y + 3.55}]
+    lappend pins   [list $outer [expr {$x - 1.4}]  [expr {$y + 0.33}]]
+    lappend pins   [list $ngate $x                 [expr {$y - 0.28}]]
+    lappend pins   [list $pgate [expr {$x + 0.65}] [expr {$y + 2.92}]]
+    lappend rising [list $plate [expr {$x + 1.4}]  [expr {$y + 3.55}]]
+}
+
+# name       x                          plate   outer nfet gate, pfet gate
 set gates [list \
     [list a_in  [expr {[unit_x 1] - 6}] csa_bot vin   p1d p1db] \
     [list a_rp  [expr {[unit_x 1] - 2}] csa_bot vrefp ar1 ar1b] \
@@ -138,29 +164,16 @@ set gates [list \
 
 set y $gate_y
 set pins {}
+set rising {}
 foreach gate $gates {
-    lassign $gate name x plate outer ngate pgate
-    put sampler_nsw n_$name $x $y
-    put sampler_psw p_$name $x [expr {$y + 3.4}] 180
+    lassign $gate name x
+    switch_pair $name $x $y {*}[lrange $gate 2 end]
+}
 
-    foreach side {-1 1} {
-        rect m1 [expr {$x + $side * 1.55}] [expr {$y + 0.02}] [expr {$x + $side * 0.2}]  [expr {$y + 0.32}]
-        rect m1 [expr {$x + $side * 1.55}] [expr {$y + 3.4}]  [expr {$x + $side * 0.25}] [expr {$y + 3.7}]
-        vline m1 [expr {$x + $side * 1.4}] [expr {$y + 0.02}] [expr {$y + 3.7}] 0.3
-    }
-    rect m1 [expr {$x - 0.155}] [expr {$y + 2.645}] [expr {$x + 0.81}] [expr {$y + 2.875}]
-
-    via1 [expr {$x - 1.4}] [expr {$y + 0.17}]
-    via1 $x [expr {$y - 0.44}]
-    via1 [expr {$x + 0.65}] [expr {$y + 2.76}]
-    lappend pins [list $outer [expr {$x - 1.4}]  [expr {$y + 0.33}]]
-    lappend pins [list $ngate $x                 [expr {$y - 0.28}]]
-    lappend pins [list $pgate [expr {$x + 0.65}] [expr {$y + 2.92}]]
-
-    via1 [expr {$x + 1.4}] [expr {$y + 3.55}]
-    via2 [expr {$x + 1.4}] [expr {$y + 3.55}]
-    vline m3 [expr {$x + 1.4}] [expr {$y + 3.55}] [expr {$bus_y($plate) + 0.2}] 0.4
-    via2 [expr {$x + 1.4}] $bus_y($plate)
+foreach riser $rising {
+    lassign $riser net x bottom
+    vline m3 $x $bottom [expr {$bus_y($net) + 0.2}] 0.4
+    via2 $x $bus_y($net)
 }
 
 set first [lindex $gates 0 1]
@@ -178,8 +191,8 @@ foreach net {a_top csa_bot csb_bot b_top} {
 }
 
 # ---------------------------------------------------------------- port channel
-# One metal3 track per net below the gates; every gate pin drops to its
-# track in metal2 and every port stub rises to it.
+# One metal3 track per net runs below the gates. Every gate pin drops to
+# its track in metal2 and every port stub rises to it.
 set ports {vin vcm vrefp vrefn vg p1 p1b p1d p1db p2 p2b p2d p2db
            ar1 ar1b ar0 ar0b br1 br1b br0 br0b vdd vss}
 set tracks {vg vcm vin vrefp vrefn p1 p1b p2 p2b p1d p1db p2d p2db
