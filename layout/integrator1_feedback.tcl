@@ -275,7 +275,7 @@ proc reset_switch {x y inverter_x} {
 
 # Switches sit under columns 2 to 5, mirrored about the centre, so that their
 # metal3 risers stay clear of the channel lines coming down.
-# name  x                           plate    outer  nfet gate, pfet gate
+# name, x, plate side, outer side, nfet gate, pfet gate
 set switches [list \
     [list c1o [expr {[unit_x 2] - 6}]  cc1_bot  out1  p1  p1b] \
     [list c1m [expr {[unit_x 2] - 2}]  cc1_top  vcm   p1  p1b] \

@@ -148,7 +148,7 @@ proc switch_pair {name x y plate outer ngate pgate} {
     lappend rising [list $plate [expr {$x + 1.4}]  [expr {$y + 3.55}]]
 }
 
-# name       x                          plate   outer nfet gate, pfet gate
+# name, x, plate side, outer side, nfet gate, pfet gate
 set gates [list \
     [list a_in  [expr {[unit_x 1] - 6}] csa_bot vin   p1d p1db] \
     [list a_rp  [expr {[unit_x 1] - 2}] csa_bot vrefp ar1 ar1b] \
