@@ -47,7 +47,7 @@ xbias     ibias1 ibias2 vdd 0  bias
 xsampler  vin vcm vrefp vrefn vg
 +         p1 p1b p1d p1db p2 p2b p2d p2db
 +         ar1 ar1b ar0 ar0b br1 br1b br0 br0b vdd 0  p2d_sampler
-xfeedback vg out1 vcm p1 p1b p2 p2b rst vdd 0  integrator1_feedback
+xfeedback vg out1 vcm p1 p1b p2 p2b rst vdd 0 plate1 plate2  integrator1_feedback
 xota      vcm vg out1 ibias1 vdd 0  ota1
 
 * DC path around Ci1, open above a fraction of a hertz and noiseless
@@ -59,7 +59,7 @@ xs2p      out1 p2b s2 vdd  sky130_fd_pr__pfet_01v8_lvt w=1   l=0.35 ad=0.29  as=
 xcin2     s2   vcm        sky130_fd_pr__cap_mim_m3_1  w=18.56 l=18.56
 
 * voltage across Ci1, read by a noiseless controlled source
-eci1      ci1_voltage   0      xfeedback.plate1 xfeedback.plate2 1
+eci1      ci1_voltage   0      plate1 plate2 1
 
 * temperature for kT/C
 btemp     temp_node     0      v=temper

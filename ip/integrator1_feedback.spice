@@ -2,7 +2,10 @@
 * integrator1_feedback.spice -- reversed Ci1, compensation pair and reset
 * ============================================================================
 
-.subckt integrator1_feedback vg out1 vcm p1 p1b p2 p2b rst vdd vss
+* plate1 and plate2, Ci1's plates, are brought out for the noise bench and
+* left open in integrator1.
+
+.subckt integrator1_feedback vg out1 vcm p1 p1b p2 p2b rst vdd vss plate1 plate2
 
 * ---------------------------------------------------------------- Ci1, 28 x 0.5 pF
 * Half of the units face each way, so both plates carry the same bottom-plate
@@ -47,13 +50,13 @@ xp1o     plate1   p2b   out1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35
 xn2g     plate2   p2    vg       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xp2g     plate2   p2b   vg       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* ---------------------------------------------------------------- compensation pair, 2 x 75 fF
+* ---------------------------------------------------------------- compensation pair, 2 x 146 fF
 * Each plate arriving at vg from out1 dumps its parasitic charge into vg and
 * moves the pole above one. Cc samples out1 against vcm in one phase and is
-* turned round onto vg in the next, returning the opposite charge. 75 fF
-* matches 14 x 1% of 0.5 pF plus the junctions of three switches.
-xcc1     cc1_top  cc1_bot  sky130_fd_pr__cap_mim_m3_1  w=5.97  l=5.97
-xcc2     cc2_top  cc2_bot  sky130_fd_pr__cap_mim_m3_1  w=5.97  l=5.97
+* turned round onto vg in the next, returning the opposite charge. Each Cc
+* is sized to the extracted plate, about 150 fF to vss with its switches.
+xcc1     cc1_top  cc1_bot  sky130_fd_pr__cap_mim_m3_1  w=8.35  l=8.35
+xcc2     cc2_top  cc2_bot  sky130_fd_pr__cap_mim_m3_1  w=8.35  l=8.35
 
 * Cc1 samples in phase 1, delivers in phase 2
 xnc1o    cc1_bot  p1    out1     vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58

@@ -10,8 +10,11 @@ cd build/layout
 addpath .
 
 # ---------------------------------------------------------------- kit devices
-# One kit device drawn by the kit's generator as a cell of its own.
+# One kit device drawn by the kit's generator as a cell of its own. A copy
+# left on disk by an earlier run is removed first, because load would read
+# it and the generator would draw over the old shapes.
 proc device {name type params} {
+    file delete -force $name.mag
     load $name -quiet
     box values 0 0 0 0
     set values [sky130::${type}_defaults]
@@ -26,8 +29,8 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Instance of a cell with its origin at (x, y); orient is one of Magic's
-# orientations (0, 90, 180, 270, h, v, ...).
+# Instance of a cell with the lower left of its bounding box at (x, y);
+# orient is one of Magic's orientations (0, 90, 180, 270, h, v, ...).
 proc place {cell instance x y {orient 0}} {
     box values ${x}um ${y}um ${x}um ${y}um
     getcell $cell $orient

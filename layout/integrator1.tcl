@@ -76,9 +76,11 @@ set channel_bottom [expr {$y - $margin}]
 set gap 6.0
 set sampler_x  0.0
 set feedback_x [expr {[dict get $sampler width] + $gap}]
-set ota_x      [expr {[dict get $sampler width] - [dict get $ota width] / 2.0}]
+# ota1 sits under the part of the feedback network that has no stubs
+set ota_x      [expr {$feedback_x + 20.0}]
 set ota_y      [expr {$channel_bottom - [dict get $ota height]}]
 
+file delete -force integrator1.mag
 load integrator1 -quiet
 place p2d_sampler          xsampler  $sampler_x  0
 place integrator1_feedback xfeedback $feedback_x 0
@@ -140,5 +142,8 @@ foreach net $tracks {
     rect metal3 $from $bottom($net) $to $top($net)
 }
 
-finish integrator1
+# No FIXED_BBOX here: with the leaves loaded, Magic's internal grid is finer
+# than the one the property would be read back in.
+save integrator1
+gds write integrator1.gds
 quit -noprompt

@@ -37,7 +37,7 @@ proc hline {layer x1 x2 y width} {
 file delete -force {*}[glob -nocomplain integrator1_feedback.mag feedback_*.mag]
 
 # Cc side must follow xcc1 and xcc2 in the schematic.
-set cc_side 5.97
+set cc_side 8.35
 
 device feedback_ci   sky130_fd_pr__cap_mim_m3_1  {w 15.66 l 15.66}
 device feedback_cc   sky130_fd_pr__cap_mim_m3_1  [list w $cc_side l $cc_side]
@@ -383,6 +383,13 @@ set number 1
 foreach net $ports {
     set half [expr {$net eq "vdd" || $net eq "vss" ? 1.0 : 0.25}]
     pin $net m2 [expr {$stub_x($net) - $half}] 0 [expr {$stub_x($net) + $half}] 1.0 $number
+    incr number
+}
+
+# Ci1's plates, labelled on their buses for the noise bench
+foreach net {plate1 plate2} {
+    set x [expr {[tcl::mathfunc::min {*}$bus_x($net)] - 0.3}]
+    pin $net m2 $x [expr {$bus_y($net) - 0.3}] [expr {$x + 1.0}] [expr {$bus_y($net) + 0.3}] $number
     incr number
 }
 
