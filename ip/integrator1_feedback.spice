@@ -50,13 +50,14 @@ xp1o     plate1   p2b   out1     vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35
 xn2g     plate2   p2    vg       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xp2g     plate2   p2b   vg       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58
 
-* ---------------------------------------------------------------- compensation pair, 2 x 146 fF
+* ---------------------------------------------------------------- compensation pair, 2 x 103 fF
 * Each plate arriving at vg from out1 dumps its parasitic charge into vg and
 * moves the pole above one. Cc samples out1 against vcm in one phase and is
-* turned round onto vg in the next, returning the opposite charge. Each Cc
-* is sized to the extracted plate, about 150 fF to vss with its switches.
-xcc1     cc1_top  cc1_bot  sky130_fd_pr__cap_mim_m3_1  w=8.35  l=8.35
-xcc2     cc2_top  cc2_bot  sky130_fd_pr__cap_mim_m3_1  w=8.35  l=8.35
+* turned round onto vg in the next, returning the opposite charge. The size
+* nulls the pole of the extracted integrator1 at tt: a side of 5.97 um left
+* +0.40% per period and 8.35 um -0.60%.
+xcc1     cc1_top  cc1_bot  sky130_fd_pr__cap_mim_m3_1  w=7  l=7
+xcc2     cc2_top  cc2_bot  sky130_fd_pr__cap_mim_m3_1  w=7  l=7
 
 * Cc1 samples in phase 1, delivers in phase 2
 xnc1o    cc1_bot  p1    out1     vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58

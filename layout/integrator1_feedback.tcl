@@ -37,7 +37,7 @@ proc hline {layer x1 x2 y width} {
 file delete -force {*}[glob -nocomplain integrator1_feedback.mag feedback_*.mag]
 
 # Cc side must follow xcc1 and xcc2 in the schematic.
-set cc_side 8.35
+set cc_side 7.0
 
 device feedback_ci   sky130_fd_pr__cap_mim_m3_1  {w 15.66 l 15.66}
 device feedback_cc   sky130_fd_pr__cap_mim_m3_1  [list w $cc_side l $cc_side]
