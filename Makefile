@@ -10,7 +10,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 # leaves first; integrator1 places them
 LAYOUT_CELLS := ota1 p2d_sampler integrator1_feedback integrator1
 
-.PHONY: setup build gmid layout test unit signoff plots clean
+.PHONY: setup build gmid layout test unit signoff crossings levels mismatch plots clean
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -48,6 +48,35 @@ signoff:
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	@echo "---- signoff/pending"
 	@cat signoff/pending
+
+# ---------------------------------------------------------------- runs outside CI
+# Each prints its figures and leaves its runs in build/signoff; the results
+# are recorded in the datasheet.
+CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_passive_low,ff_passive_high
+JOBS      ?= 4
+
+crossings: layout
+	@for bench in ota1_ac ota2_ac integrator1_settling integrator1_pole integrator1_offset \
+	              comparator_decision phase_timing; do \
+	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
+	        --out build/signoff/crossings.$$bench || exit 1; done
+	$(SIGNOFF) sim benches/crossings.toml bias_startup --corner $(CROSSINGS) -j $(JOBS) \
+	    --at ramp_us=1,1000 --out build/signoff/crossings.bias_startup
+	$(SIGNOFF) sim benches/crossings.toml integrator1_noise --corner tt,ss,ff -j $(JOBS) \
+	    --out build/signoff/crossings.integrator1_noise
+
+# the function levels and eight between them, at tt
+LEVELS := -0.6,-0.5,-0.4,-0.25,-0.15,-0.05,0.05,0.15,0.25,0.35,0.45,0.5,0.6
+
+levels: layout
+	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt --at level=$(LEVELS) -j $(JOBS) \
+	    --out build/signoff/levels
+
+mismatch: layout
+	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt --at level=0.5 --samples 10 \
+	    -j $(JOBS) --out build/signoff/mismatch
+	$(SIGNOFF) sim signoff/modulator.toml mismatch_draws --corner tt --samples 3 -j $(JOBS) \
+	    --out build/signoff/mismatch_draws
 
 # ---------------------------------------------------------------- datasheet plots
 # needs matplotlib and a finished sign-off run
