@@ -11,7 +11,6 @@ is an expression of its own voltage, which ngspice turns into a behavioural
 source, and a behavioural source has no noise in ngspice.
 
 The body's current noise, sqrt(4kT/115 kOhm) = 0.38 pA/rtHz, reaches ota1
-only as a common-mode change of the tail and sink currents, which the
-folded cascode rejects, so the missing source does not change the noise
-figure by a visible amount. It is left as it is, and the noise figures of
-this project do not hold it.
+only as a common-mode change of the tail and sink currents, which cancels in
+the folded cascode to first order. That estimate was not simulated, and the
+noise figures of this project do not hold the body's noise.
