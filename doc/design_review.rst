@@ -4,9 +4,10 @@ Design review
 
 The plan was reviewed before design by reviewers who had only the
 specification and the plan. Findings R1 to R8 came from that review and C1 to
-C3 from a second reading of the plan. Every finding below held for the plan
-as written. The table gives the failing case, its severity, the fix taken and
-the bench or run that covers it here.
+C3 from a second reading of the plan. F1 to F3 came from a review of the
+first transistor modulator, read as netlists and waveforms. Every finding
+below held for the design as it stood. The table gives the failing case, its
+severity, the fix taken and the bench or run that covers it here.
 
 .. list-table::
    :header-rows: 1
@@ -23,8 +24,8 @@ the bench or run that covers it here.
        near 1.01 per period and the DC gain error reaches 2e.
      - serious
      - Ci1 is split so that both plates carry the same parasitic, and a pair
-       of 75 fF MIM capacitors samples out1 against vcm and is turned round
-       onto vg at each reversal.
+       of 103 fF MIM capacitors, sized on the extracted plates, samples out1
+       against vcm and is turned round onto vg at each reversal.
      - Bench integrator1_pole, row integrator1_pole (at most 0.3% per period,
        every corner); function_typical and function_corners.
    * - R2
@@ -58,8 +59,8 @@ the bench or run that covers it here.
      - P2D does not cancel switch charge injection.
      - minor
      - Injection kept small with 0.5/0.15 LVT n-switches on vg and vcm.
-     - Row offset (30 samples, every corner); the ff 1.62 V 85 C run outside
-       CI is pending.
+     - Row offset (30 samples, every corner, extracted); the crossing runs
+       outside CI, ff 1.62 V 85 C among them.
    * - R7
      - Agreement levels of +/-0.5 of full scale put vin on the references.
      - minor
@@ -76,10 +77,14 @@ the bench or run that covers it here.
        phases) belong to no sign-off cell, so DRC, LVS and extraction miss
        them; 1 fF of extra phase coupling onto Ci1 is 1 mV of offset.
      - serious
-     - The drawn first integrator is to be a sign-off cell of its own with
-       DRC, LVS and extraction, and the first-integrator and modulator rows
-       are to run on its extracted netlist.
-     - Layout not drawn yet (pending).
+     - integrator1 is drawn as a cell that places the drawn ota1,
+       p2d_sampler and integrator1_feedback and wires them in its own
+       channel. It has its own DRC, LVS and extraction, and every
+       first-integrator and modulator row runs on its extracted netlist.
+     - Configuration integrator1 (DRC and LVS of the four cells, row
+       settling on the drawn core alone); the extracted netlist in every
+       modulator row; the planted layout fault (a Ci1 unit facing the wrong
+       way), which LVS refuses.
    * - C2
      - A single net step from reset reads the pole error as offset, up to
        0.6 mV low.
@@ -95,3 +100,34 @@ the bench or run that covers it here.
        from a second bias held in its conducting state in the same deck, and
        the run fails if they never come within 1%.
      - Bench bias_startup, row bias_startup.
+   * - F1
+     - At tt the StrongARM did not regenerate for out2 - vcm of about 9 to
+       22 mV. ready stayed low for the whole of phase 2, so A's reference
+       switches never closed and A's packet was lost in 13 to 27 of 568
+       periods of each modulator_dc run at tt; the density error reached
+       0.43% at level -0.15.
+     - serious
+     - The comparator was redesigned for speed and certain regeneration,
+       with ready within 50 ns of its clock for every difference from
+       0.1 mV to 0.3 V of either sign. The first-integrator benches raise
+       their ready source 50 ns into phase 2.
+     - Bench comparator_decision (logarithmic sweep of the difference, both
+       signs, inp driven by ota2 through integrator 2's feedback) and row
+       comparator_ready; modulator_dc prints lost_packets, with the rows
+       lost_packets (every corner) and lost_packets_typical (four levels at
+       tt); the planted circuit fault that weakens the comparator's tail.
+   * - F2
+     - The plan let a late decision only delay a floating plate and set no
+       bound on the decision time, so a comparator that never decides drops
+       a whole reference packet.
+     - serious
+     - The plan bounds the decision time and asks for a decision for every
+       input, as in F1.
+     - As F1.
+   * - F3
+     - With F1 in the loop, the function rows' margin was spent by lost
+       packets, not by the circuit's offset or gain.
+     - minor
+     - None beyond F1; the level sweep is repeated after the fix.
+     - make levels (modulator_dc at the function levels and eight between
+       them at tt), recorded in the datasheet.
