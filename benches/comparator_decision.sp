@@ -1,154 +1,222 @@
-comparator_decision: comparator decisions at 1 mV, clocked by the phase generator
+comparator_decision: comparator decision time over a logarithmic input sweep
 * ============================================================================
-* comparator_decision.sp   1 mV decisions, delay and current
+* comparator_decision.sp   comparator decision time, bits and current
 * ============================================================================
 
 .param tper = 3.90625u
+.param tmid = 1.08u
+.param trim = 0
 
 * ---------------------------------------------------------------- supplies
-vdd     vdd     0   {vdd}
-vddcmp  vddc    0   {vdd}
+vdd      vdd      0        {vdd}
+vddcmp   vddc     0        {vdd}
 
 * ---------------------------------------------------------------- clock
-vclk    clks    0   pulse(0 {vdd} 100n 5n 5n {tper/2-5n} {tper})
-rclk    clks    clk 50
+vclk     clks     0        pulse(0 {vdd} 100n 5n 5n {tper/2-5n} {tper})
+rclk     clks     clk      50
 
-* ---------------------------------------------------------------- inputs
-* Levels change in the middle of phase 1, while the comparator is in reset.
-* Each common mode gets both signs, and at vcm a 0.3 V decision precedes a
-* 1 mV decision of the opposite sign to expose any memory.
-vinp    inps    0   pwl(
-+ 0 {vcm+0.001}  4206.25n {vcm+0.001}  4211.25n {vcm-0.001}  8112.50n {vcm-0.001}
-+ 8117.50n {vcm+0.3}  12018.75n {vcm+0.3}  12023.75n {vcm-0.001}  15925.00n {vcm-0.001}
-+ 15930.00n {vcm-0.3}  19831.25n {vcm-0.3}  19836.25n {vcm+0.001}  23737.50n {vcm+0.001}
-+ 23742.50n {vcm-0.3+0.001}  27643.75n {vcm-0.3+0.001}  27648.75n {vcm-0.3-0.001}  31550.00n {vcm-0.3-0.001}
-+ 31555.00n {vcm-0.3+0.001}  35456.25n {vcm-0.3+0.001}  35461.25n {vcm+0.3-0.001}  39362.50n {vcm+0.3-0.001}
-+ 39367.50n {vcm+0.3+0.001}  43268.75n {vcm+0.3+0.001}  43273.75n {vcm+0.3-0.001}
+* ---------------------------------------------------------------- references
+vvcm     vcms     0        {vcm}
+rvcm     vcms     vcm      100
+vvrefp   vrefps   0        {vcm+0.4}
+rvrefp   vrefps   vrefp    100
+vvrefn   vrefns   0        {vcm-0.4}
+rvrefn   vrefns   vrefn    100
+
+* ---------------------------------------------------------------- difference schedule
+* v(level) is the nominal out2 - vcm, read back by the measurements. It steps
+* in the middle of phase 1. Every small level follows a large one of the
+* other sign, to expose any memory of the last decision. trim cancels the
+* offset of ota2.
+vlevel   level    0        pwl(
++ 0                         0
++ {tmid+1*tper}           0   {tmid+1*tper+5n}        300m
++ {tmid+2*tper}        300m   {tmid+2*tper+5n}       -0.1m
++ {tmid+3*tper}       -0.1m   {tmid+3*tper+5n}       -300m
++ {tmid+4*tper}       -300m   {tmid+4*tper+5n}        0.1m
++ {tmid+5*tper}        0.1m   {tmid+5*tper+5n}        100m
++ {tmid+6*tper}        100m   {tmid+6*tper+5n}       -0.3m
++ {tmid+7*tper}       -0.3m   {tmid+7*tper+5n}       -100m
++ {tmid+8*tper}       -100m   {tmid+8*tper+5n}        0.3m
++ {tmid+9*tper}        0.3m   {tmid+9*tper+5n}         30m
++ {tmid+10*tper}        30m   {tmid+10*tper+5n}        -1m
++ {tmid+11*tper}        -1m   {tmid+11*tper+5n}       -30m
++ {tmid+12*tper}       -30m   {tmid+12*tper+5n}         1m
++ {tmid+13*tper}         1m   {tmid+13*tper+5n}        20m
++ {tmid+14*tper}        20m   {tmid+14*tper+5n}        -3m
++ {tmid+15*tper}        -3m   {tmid+15*tper+5n}       -20m
++ {tmid+16*tper}       -20m   {tmid+16*tper+5n}         3m
++ {tmid+17*tper}         3m   {tmid+17*tper+5n}        15m
++ {tmid+18*tper}        15m   {tmid+18*tper+5n}       -10m
++ {tmid+19*tper}       -10m   {tmid+19*tper+5n}       -15m
++ {tmid+20*tper}       -15m   {tmid+20*tper+5n}        10m
++ {tmid+21*tper}        10m   {tmid+21*tper+5n}       300m
 + )
-rinp    inps    inp 1k
-vinn    inns    0   pwl(
-+ 0 {vcm}  4206.25n {vcm}  4211.25n {vcm}  8112.50n {vcm}
-+ 8117.50n {vcm}  12018.75n {vcm}  12023.75n {vcm}  15925.00n {vcm}
-+ 15930.00n {vcm}  19831.25n {vcm}  19836.25n {vcm}  23737.50n {vcm}
-+ 23742.50n {vcm-0.3}  27643.75n {vcm-0.3}  27648.75n {vcm-0.3}  31550.00n {vcm-0.3}
-+ 31555.00n {vcm-0.3}  35456.25n {vcm-0.3}  35461.25n {vcm+0.3}  39362.50n {vcm+0.3}
-+ 39367.50n {vcm+0.3}  43268.75n {vcm+0.3}  43273.75n {vcm+0.3}
-+ )
-rinn    inns    inn 100
+vshift   sets     level    {vcm-trim}
+rset     sets     set      100
+
+* ---------------------------------------------------------------- out2 source
+* Integrator 2 is held in phase 2, where the comparator decides. p1 has
+* opened before clkc rises, so Cin2 and Cd sit on vcm and only Ci2 faces
+* vg2, and out2 offers about 50 fF to the kickback. rdc closes the loop at
+* DC, so out2 follows the level. Its time constant with Ci2 is 70 ns, far
+* above the decision and far below the 1 us that each level has to settle.
+xbias    ibias1   ibias2   vdd      0        bias
+xnetwork vcm vcm vrefp vrefn vg2 out2
++        0 vdd 0 vdd vdd 0 vdd 0 0 vdd 0 vdd 0
++        cin_bot cd_bot vdd 0  integrator2_network
+xota2    set      vg2      out2     ibias2   vdd      0        ota2
+rdc      out2     vg2      50k
+
+* integrator 2 estimates
+ccin     cin_bot  0        7f
+ccd      cd_bot   0        4f
+cvg2     vg2      0        12f
+cout2    out2     0        12f
+
+* top-level estimates
+cwire    out2     0        12f
+cib1     ibias1   0        42f
+cib2     ibias2   0        42f
+
+* ota1 reference diode on ibias1
+xref1    ibias1   ibias1   vdd      vdd  sky130_fd_pr__pfet_01v8  w=4  l=2  nf=2  ad=1.16  as=1.16  pd=9.16  ps=9.16
 
 * ---------------------------------------------------------------- devices
-xdut    inp inn clkc q qb ready vddc 0  comparator
-xgen    clk q qb ready p1 p1b p1d p1db p2 p2b p2d p2db clkc
-+       ar1 ar1b ar0 ar0b br1 br1b br0 br0b vdd 0  phase_generator
+xdut     out2 vcm clkc q qb ready vddc 0  comparator
+xgen     clk q qb ready p1 p1b p1d p1db p2 p2b p2d p2db clkc
++        ar1 ar1b ar0 ar0b br1 br1b br0 br0b vdd 0  phase_generator
 
-* ---------------------------------------------------------------- loads
+* ---------------------------------------------------------------- phase loads
 * transmission-gate gates and wire
-xcp1     p1      0   sky130_fd_pr__cap_mim_m3_1  w=5.42  l=5.42
-xcp1b    p1b     0   sky130_fd_pr__cap_mim_m3_1  w=5.42  l=5.42
-xcp1d    p1d     0   sky130_fd_pr__cap_mim_m3_1  w=5.42  l=5.42
-xcp1db   p1db    0   sky130_fd_pr__cap_mim_m3_1  w=5.42  l=5.42
-xcp2     p2      0   sky130_fd_pr__cap_mim_m3_1  w=5.42  l=5.42
-xcp2b    p2b     0   sky130_fd_pr__cap_mim_m3_1  w=5.42  l=5.42
-xcp2d    p2d     0   sky130_fd_pr__cap_mim_m3_1  w=5.42  l=5.42
-xcp2db   p2db    0   sky130_fd_pr__cap_mim_m3_1  w=5.42  l=5.42
+xcp1     p1       0        sky130_fd_pr__cap_mim_m3_1  w=5.42  l=5.42
+xcp1b    p1b      0        sky130_fd_pr__cap_mim_m3_1  w=5.42  l=5.42
+xcp1d    p1d      0        sky130_fd_pr__cap_mim_m3_1  w=5.42  l=5.42
+xcp1db   p1db     0        sky130_fd_pr__cap_mim_m3_1  w=5.42  l=5.42
+xcp2     p2       0        sky130_fd_pr__cap_mim_m3_1  w=5.42  l=5.42
+xcp2b    p2b      0        sky130_fd_pr__cap_mim_m3_1  w=5.42  l=5.42
+xcp2d    p2d      0        sky130_fd_pr__cap_mim_m3_1  w=5.42  l=5.42
+xcp2db   p2db     0        sky130_fd_pr__cap_mim_m3_1  w=5.42  l=5.42
 
 * DAC selects
-xcar1    ar1     0   sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
-xcar1b   ar1b    0   sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
-xcar0    ar0     0   sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
-xcar0b   ar0b    0   sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
-xcbr1    br1     0   sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
-xcbr1b   br1b    0   sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
-xcbr0    br0     0   sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
-xcbr0b   br0b    0   sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
+xcar1    ar1      0        sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
+xcar1b   ar1b     0        sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
+xcar0    ar0      0        sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
+xcar0b   ar0b     0        sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
+xcbr1    br1      0        sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
+xcbr1b   br1b     0        sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
+xcbr0    br0      0        sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
+xcbr0b   br0b     0        sky130_fd_pr__cap_mim_m3_1  w=2.71  l=2.71
 
 * comparator clock wire
-xcclkc   clkc    0   sky130_fd_pr__cap_mim_m3_1  w=2.21  l=2.21
+xcclkc   clkc     0        sky130_fd_pr__cap_mim_m3_1  w=2.21  l=2.21
 
-* The step is capped at 5 ns and trtol is tightened instead of the cap. This
-* matches a 0.1 ns cap within 30 ps on every edge at a fraction of the run time.
+* trtol is tightened to 1. At its default ngspice may step about 1.4 ns over
+* the evaluate edge, and a latch that decides within one step can settle
+* either way. Steps are capped at 20 ns, because at 50 ns the settling of
+* ota2 after a level step is integrated loosely and the 0.1 mV levels come
+* out 0.4 mV wrong.
 .options trtol=1
-.tran 5n 47.075u
 
 .control
 set num_threads=1
-save v(vdd) v(clkc) v(q) v(ready) v(inp) v(inps) i(vddcmp)
-run
-let vh = v(vdd)[0]/2
+save v(vdd) v(clkc) v(ready) v(q) v(out2) v(vcm) v(level) i(vddcmp)
 
-* decisions
-* Each bit is read 1 us after the evaluate edge, and each delay runs from
-* the evaluate edge to ready.
-meas tran bit0  find v(q) at=3.05313e-06
-meas tran dly0  trig v(clkc) val=$&vh rise=1 td=1.07656e-06 targ v(ready) val=$&vh rise=1 td=1.07656e-06
-meas tran bit1  find v(q) at=6.95938e-06
-meas tran dly1  trig v(clkc) val=$&vh rise=1 td=4.98281e-06 targ v(ready) val=$&vh rise=1 td=4.98281e-06
-meas tran bit2  find v(q) at=1.08656e-05
-meas tran dly2  trig v(clkc) val=$&vh rise=1 td=8.88906e-06 targ v(ready) val=$&vh rise=1 td=8.88906e-06
-meas tran bit3  find v(q) at=1.47719e-05
-meas tran dly3  trig v(clkc) val=$&vh rise=1 td=1.27953e-05 targ v(ready) val=$&vh rise=1 td=1.27953e-05
-meas tran bit4  find v(q) at=1.86781e-05
-meas tran dly4  trig v(clkc) val=$&vh rise=1 td=1.67016e-05 targ v(ready) val=$&vh rise=1 td=1.67016e-05
-meas tran bit5  find v(q) at=2.25844e-05
-meas tran dly5  trig v(clkc) val=$&vh rise=1 td=2.06078e-05 targ v(ready) val=$&vh rise=1 td=2.06078e-05
-meas tran bit6  find v(q) at=2.64906e-05
-meas tran dly6  trig v(clkc) val=$&vh rise=1 td=2.45141e-05 targ v(ready) val=$&vh rise=1 td=2.45141e-05
-meas tran bit7  find v(q) at=3.03969e-05
-meas tran dly7  trig v(clkc) val=$&vh rise=1 td=2.84203e-05 targ v(ready) val=$&vh rise=1 td=2.84203e-05
-meas tran bit8  find v(q) at=3.43031e-05
-meas tran dly8  trig v(clkc) val=$&vh rise=1 td=3.23266e-05 targ v(ready) val=$&vh rise=1 td=3.23266e-05
-meas tran bit9  find v(q) at=3.82094e-05
-meas tran dly9  trig v(clkc) val=$&vh rise=1 td=3.62328e-05 targ v(ready) val=$&vh rise=1 td=3.62328e-05
-meas tran bit10 find v(q) at=4.21156e-05
-meas tran dly10 trig v(clkc) val=$&vh rise=1 td=4.01391e-05 targ v(ready) val=$&vh rise=1 td=4.01391e-05
-meas tran bit11 find v(q) at=4.60219e-05
-meas tran dly11 trig v(clkc) val=$&vh rise=1 td=4.40453e-05 targ v(ready) val=$&vh rise=1 td=4.40453e-05
+* ota2 offset
+* One period at level 0. The difference at its evaluate edge is taken out
+* of the level source, and the run starts again.
+tran 5n 2.2u 0 20n
+let vlow = v(vdd)[0]/10
+let diff = v(out2) - v(vcm)
+meas tran trimedge when v(clkc)=$&vlow rise=1
+let trimat = trimedge - 2n
+meas tran offset find diff at=$&trimat
+let trimmv = offset*1e3
+set trim_mv = "$&trimmv"
+alterparam trim = $&offset
+reset
 
-* wrong decisions
-let errors = 0
-let errors = errors + abs((bit0 gt vh) - 1)
-let errors = errors + abs((bit1 gt vh) - 0)
-let errors = errors + abs((bit2 gt vh) - 1)
-let errors = errors + abs((bit3 gt vh) - 0)
-let errors = errors + abs((bit4 gt vh) - 0)
-let errors = errors + abs((bit5 gt vh) - 1)
-let errors = errors + abs((bit6 gt vh) - 1)
-let errors = errors + abs((bit7 gt vh) - 0)
-let errors = errors + abs((bit8 gt vh) - 1)
-let errors = errors + abs((bit9 gt vh) - 0)
-let errors = errors + abs((bit10 gt vh) - 1)
-let errors = errors + abs((bit11 gt vh) - 0)
+* sweep
+* 20 decisions from the second period on. The 22nd period only gives the
+* last decision a later ready edge to find.
+tran 5n 85.94u 0 20n
+let vh    = v(vdd)[0]/2
+let vlow  = v(vdd)[0]/10
+let diff  = v(out2) - v(vcm)
+let count = 20
+let delays = vector(count)
+let undecided = 0
+let wrong = 0
+let stale = 0
+let kick = 0
+let early = 0
+let smallest = 1
+let largest = 0
 
-* worst delay
-let delays = unitvec(12)
-let delays[0] = dly0
-let delays[1] = dly1
-let delays[2] = dly2
-let delays[3] = dly3
-let delays[4] = dly4
-let delays[5] = dly5
-let delays[6] = dly6
-let delays[7] = dly7
-let delays[8] = dly8
-let delays[9] = dly9
-let delays[10] = dly10
-let delays[11] = dly11
-let delay_ns = vecmax(delays) * 1e9
+let k = 0
+while k < count
+  let number = k + 2
 
-* kickback on inp
-let kick = v(inp) - v(inps)
-meas tran kickmax max kick from=1.0000e-07 to=4.69750e-05
-meas tran kickmin min kick from=1.0000e-07 to=4.69750e-05
-let kickback_mv = ((kickmax gt -kickmin) * kickmax + (kickmax le -kickmin) * -kickmin) * 1e3
+  * difference just before the clock edge couples into out2
+  meas tran start when v(clkc)=$&vlow rise=$&number
+  let before = start - 2n
+  meas tran nominal find v(level) at=$&before
+  meas tran input find diff at=$&before
 
-* comparator current
-meas tran icmp avg i(vddcmp) from=1.0000e-07 to=4.69750e-05
-let idd_ua = -icmp * 1e6
+  * clock to ready; a missing ready is found in a later period
+  meas tran edge when v(clkc)=$&vh rise=$&number
+  meas tran readyat when v(ready)=$&vh rise=1 td=$&start
+  meas tran phaseend when v(clkc)=$&vh fall=1 td=$&edge
+  let delays[k] = readyat - edge
+  let undecided = undecided + (readyat gt phaseend)
 
-echo "errors = $&errors"
-echo "delay_ns = $&delay_ns"
+  * bit 1 us after the edge, and q where ready rises
+  let late = edge + 1u
+  meas tran bit find v(q) at=$&late
+  meas tran qready find v(q) at=$&readyat
+  let expected = nominal gt 0
+  let wrong = wrong + (abs(nominal) ge 19.9m) * ((bit gt vh) ne expected)
+  let stale = stale + ((qready gt vh) ne (bit gt vh))
+
+  * input disturbance over the 50 ns after the edge
+  let stop = edge + 50n
+  meas tran high max diff from=$&before to=$&stop
+  meas tran low min diff from=$&before to=$&stop
+  let swing = (high - input)*(high - input gt input - low) + (input - low)*(high - input le input - low)
+  let kick = kick*(kick ge swing) + swing*(kick lt swing)
+  meas tran earlyhigh max diff from=$&before to=$&readyat
+  meas tran earlylow min diff from=$&before to=$&readyat
+  let swing = (earlyhigh - input)*(earlyhigh - input gt input - earlylow) + (input - earlylow)*(earlyhigh - input le input - earlylow)
+  let early = early*(early ge swing) + swing*(early lt swing)
+
+  let inputmv = input*1e3
+  let delayns = delays[k]*1e9
+  let smallest = smallest*(smallest le abs(input)) + abs(input)*(smallest gt abs(input))
+  let largest = largest*(largest ge abs(input)) + abs(input)*(largest lt abs(input))
+  echo "decision $&number  diff $&inputmv mV  ready $&delayns ns  q $&bit"
+  let k = k + 1
+end
+
+* comparator current over the sweep
+meas tran icmp avg i(vddcmp) from=3.90625u to=82.03125u
+
+let ready_ns = vecmax(delays)*1e9
+let wrong_decisions = wrong
+let kickback_mv = kick*1e3
+let early_mv = early*1e3
+let idd_ua = -icmp*1e6
+let smallest_mv = smallest*1e3
+let largest_mv = largest*1e3
+echo "ready_ns = $&ready_ns"
+echo "undecided = $&undecided"
+echo "wrong_decisions = $&wrong_decisions"
+echo "stale_bits = $&stale"
 echo "kickback_mv = $&kickback_mv"
+echo "kickback_decision_mv = $&early_mv"
 echo "idd_ua = $&idd_ua"
+echo "smallest_mv = $&smallest_mv"
+echo "largest_mv = $&largest_mv"
+echo "trim_mv = $trim_mv"
 .endc
 
 .end

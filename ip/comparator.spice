@@ -5,57 +5,60 @@
 .subckt comparator inp inn clk q qb ready vdd vss
 
 * ---------------------------------------------------------------- StrongARM core
-* outa falls first when inp is above inn. The tail is long so that the drains
-* slew slowly. The kickback through the 1 kOhm source of inp then moves the
-* threshold by less than 0.5 mV, where a minimum tail gave wrong 1 mV bits.
-xtail   tail   clk    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=4     ad=0.122  as=0.122  pd=1.42  ps=1.42  $ long, slows drain slew
-xinp    da     inp    tail  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ lvt, on at 0.5 V input
-xinn    db     inn    tail  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ matches xinp
-xna     outa   outb   da    vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ latch, small load on da
-xnb     outb   outa   db    vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ matches xna
-xpa     outa   outb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ latch, no static path
-xpb     outb   outa   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58  $ matches xpa
+* outa falls first when inp is above inn. The input pair is the smallest the
+* kit allows, because out2 offers about 50 fF to the kickback in phase 2.
+* A pair 0.3 um long already moved it by 16 mV before the decision.
+xtail   tail   clk    vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42  $ long, decision in 1.2 to 5.6 ns
+xinp    da     inp    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum, least kickback
+xinn    db     inn    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ matches xinp
+xna     outa   outb   da    vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ latch, twice the pair
+xnb     outb   outa   db    vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ matches xna
+xpa     outa   outb   vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ latch, regenerates from vdd
+xpb     outb   outa   vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ matches xpa
 
 * precharge
-* Every inner node is reset to vdd, so no decision leaves a memory.
-xrsta   outa   clk    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum, reset takes ns
-xrstb   outb   clk    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xrstda  da     clk    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xrstdb  db     clk    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+* The tail is reset to vdd with the other inner nodes. Left floating, it was
+* pumped far above vdd by the tail switch in the loop run, and its drop at
+* the evaluate edge kicked out2 by more than 20 mV.
+xrsta   outa   clk    vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum, 2 us to reset
+xrstb   outb   clk    vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+xrstda  da     clk    vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+xrstdb  db     clk    vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+xrstt   tail   clk    vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
 
 * ---------------------------------------------------------------- output inverters
-* A weak pull-up keeps the trip point low, so the common-mode dip of outa
-* and outb before regeneration never reaches the latch.
-xsp     set    outa   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak, low trip point
-xsn     set    outa   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xrp     reset  outb   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak, low trip point
-xrn     reset  outb   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+* A weak pull-up keeps the trip point low. Near balance the losing output
+* stays 0.1 V above it at ss, so set and reset never rise together.
+xsp     set    outa   vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak, low trip point
+xsn     set    outa   vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+xrp     reset  outb   vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.42  l=0.5   ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak, low trip point
+xrn     reset  outb   vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
 
 * ---------------------------------------------------------------- SR latch
 * q = nor(reset, qb)
-xqp1    qp     reset  vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ series pair, twice nmos
-xqp2    q      qb     qp    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ series pair
-xqn1    q      reset  vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xqn2    q      qb     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+xqp1    qp     reset  vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ series pair, twice nmos
+xqp2    q      qb     qp    vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ series pair
+xqn1    q      reset  vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+xqn2    q      qb     vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
 
 * qb = nor(set, q)
-xqbp1   qbp    set    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ series pair, twice nmos
-xqbp2   qb     q      qbp   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ series pair
-xqbn1   qb     set    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
-xqbn2   qb     q      vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+xqbp1   qbp    set    vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ series pair, twice nmos
+xqbp2   qb     q      qbp   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ series pair
+xqbn1   qb     set    vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+xqbn2   qb     q      vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
 
 * ---------------------------------------------------------------- ready
 * ready = (set and q) or (reset and qb). It waits for the latch itself, not
 * for the StrongARM outputs, so the DAC selects never see a stale bit.
-xyp1    yp     set    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ parallel pair, vdd side
-xyp2    yp     q      vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ parallel pair
-xyp3    readyb reset  yp    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ parallel pair, output side
-xyp4    readyb qb     yp    vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ parallel pair
-xyn1    readyb set    yn1   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ series pair
-xyn2    yn1    q      vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ series pair
-xyn3    readyb reset  yn2   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ series pair
-xyn4    yn2    qb     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ series pair
-xrdyp   ready  readyb vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ drives two nand3 inputs
-xrdyn   ready  readyb vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
+xyp1    yp     set    vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ parallel pair, vdd side
+xyp2    yp     q      vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ parallel pair
+xyp3    readyb reset  yp    vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ parallel pair, output side
+xyp4    readyb qb     yp    vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ parallel pair
+xyn1    readyb set    yn1   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ series pair
+xyn2    yn1    q      vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ series pair
+xyn3    readyb reset  yn2   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ series pair
+xyn4    yn2    qb     vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ series pair
+xrdyp   ready  readyb vdd   vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ drives two nand3 inputs
+xrdyn   ready  readyb vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum
 
 .ends comparator

@@ -2,27 +2,51 @@
 Comparator: kickback offset
 ===========================
 
-The first cut of the comparator had a minimum tail switch (w = 1 um,
-l = 0.15 um) and a 1 um input pair. comparator_decision at tt decided +1 mV
-as 0 three times out of twelve, at the vcm and vcm + 0.3 V common modes, and
-the peak disturbance on inp was 27 mV. The drains of the input pair and the
-tail node slew fast when the evaluate edge arrives, and the gate capacitance
-of each input device couples that slew back into its source. The bench feeds
-inp through 1 kOhm and inn through 100 Ohm, so the same kick leaves a ten
-times larger error on inp, and the difference acts as an input offset of more
-than 1 mV during the integration that sets the decision.
+1 Design
+========
 
-The tail was made long (w = 0.42 um, l = 4 um) and the input pair was reduced
-to w = 0.42 um, l = 0.5 um. The drains now slew more slowly and couple less
-charge, and comparator_decision decides every 1 mV and 0.5 mV input
-correctly at tt, ss and ff. A 0.25 mV input still fails once at each corner,
-at vcm + 0.3 V, so the residual threshold shift is between 0.25 mV and
-0.5 mV with these source impedances. With inp also fed through 100 Ohm, every
-0.25 mV decision is correct, which confirms the cause.
+The comparator sees out2 as its inp and vcm as its inn. It decides in phase
+2, after p1 has opened, so only Ci2 faces vg2 and out2 offers about 50 fF
+at 100 to 300 MHz. inn is driven through 100 Ohm and recovers within
+picoseconds. The charge that the input pair draws at the evaluate edge
+therefore moves out2 alone, and acts as an offset of the comparator. It does
+not change the charge of integrator 2, because vg2 holds its charge and ota2
+returns out2 within about 0.5 us.
 
-Other sizes did worse in comparator_decision at ff. A shorter tail (l = 2 um)
-left a shift between 0.5 mV and 1 mV, and a longer tail (l = 8 um) failed the
-0.5 mV input at vcm - 0.3 V. A shorter input pair (l = 0.15 um) did not help,
-because the overlap capacitance dominates. The long tail costs decision time,
-and the worst clk-to-ready delay in comparator_decision at ss is about 70 ns,
-with the input at vcm - 0.3 V.
+The charge comes from three sources: the overlap capacitance of the pair as
+the tail falls from vdd, the channel that forms as the pair turns on, and the
+overlap capacitance of the drains as da and db fall. The pair is therefore
+the smallest device of the kit (0.42 um by 0.15 um).
+
+2 Results
+=========
+
+comparator_decision reads the kickback on out2 - vcm at each decision. The
+figures for the input pair length are given below (tt, schematic).
+
+==========  ===============  ====================
+Pair l      kickback_mv      kickback_decision_mv
+==========  ===============  ====================
+0.15 um     10.6             10.4
+0.3 um      16.0             15.7
+0.5 um      23.7             23.0
+==========  ===============  ====================
+
+kickback_mv is the largest move within 50 ns of the evaluate edge, and
+kickback_decision_mv the largest before ready rises. With the 0.15 um pair
+the kickback is 8.0 mV at ss and 12.8 mV at ff, and the decision threshold
+lies between 5 and 7 mV of out2 - vcm at tt, ss and ff. Both integrators
+shape an offset of this size.
+
+With Cin2 and Cd left on vg2, as in phase 1, the same comparator kicked out2
+by 4.8 mV at tt. That load is not the one the comparator decides against.
+
+3 First cut
+===========
+
+The first cut had a 1 um input pair and a minimum tail, and its bench fed
+inp through 1 kOhm. It decided +1 mV as 0 three times out of twelve and
+kicked inp by 27 mV. A 0.42 um by 4 um tail and a 0.42 um by 0.5 um pair
+brought the kick down in that bench. In the loop the long tail failed (see
+the note 'Comparator: undecided periods in loop'), and with the real out2
+source that comparator kicked out2 by 21 mV at tt.
