@@ -55,6 +55,29 @@ proc switch_pair {name x y plate outer ngate pgate} {
     lappend rising [list $plate [expr {$x + 1.4}]  [expr {$y + 3.55}]]
 }
 
+# ---------------------------------------------------------------- array units
+proc unit_x {column} { global unit_x0 pitch_x; expr {$unit_x0 + $column * $pitch_x} }
+proc unit_y {row}    { global unit_y0 pitch_y; expr {$unit_y0 + $row * $pitch_y} }
+
+# Both plates of a dummy unit on vss: metal3 joins the outer dummies and
+# takes the lowest row down to the vss rail.
+proc dummy_unit {column row last_column last_row} {
+    global vss_rail_y
+    set x [unit_x $column]
+    set y [unit_y $row]
+    rect m4 [expr {$x + 6.7}] [expr {$y - 7.0}] [expr {$x + 8.4}] [expr {$y + 7.0}]
+    if {$row == $last_row && $column < $last_column} {
+        rect m3 [expr {$x + 8.5}] [expr {$y - 3.0}] [expr {[unit_x [expr {$column + 1}]] - 8.5}] [expr {$y + 3.0}]
+    }
+    if {($column == 0 || $column == $last_column) && $row < $last_row} {
+        rect m3 [expr {$x - 3.0}] [expr {$y + 7.8}] [expr {$x + 3.0}] [expr {[unit_y [expr {$row + 1}]] - 7.8}]
+    }
+    if {$row == 0} {
+        rect m3 [expr {$x - 7.0}] [expr {$vss_rail_y - 0.7}] [expr {$x + 7.0}] [expr {$y - 7.9}]
+        for {set i -6} {$i <= 6} {incr i} { via2 [expr {$x + $i}] $vss_rail_y }
+    }
+}
+
 # ---------------------------------------------------------------- port channel
 # One metal3 track per net runs below the switches. Every switch pin drops
 # to its track in metal2 and every port stub rises to it, on the bottom edge.

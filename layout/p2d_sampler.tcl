@@ -31,8 +31,6 @@ set bus_y(csa_bot) [expr {$gate_y + 9.5}]
 set bus_y(a_top)   [expr {$gate_y + 7.0}]
 set vss_rail_y     [expr {$gate_y + 17.0}]
 
-proc unit_x {column} { global unit_x0 pitch_x; expr {$unit_x0 + $column * $pitch_x} }
-proc unit_y {row}    { global unit_y0 pitch_y; expr {$unit_y0 + $row * $pitch_y} }
 
 # ---------------------------------------------------------------- capacitor array
 # ABBA over BAAB inside a ring of dummies
@@ -82,19 +80,7 @@ foreach line $lines {
 for {set row 0} {$row < 4} {incr row} {
     for {set column 0} {$column < 6} {incr column} {
         if {[info exists kind($column,$row)]} continue
-        set x [unit_x $column]
-        set y [unit_y $row]
-        rect m4 [expr {$x + 6.7}] [expr {$y - 7.0}] [expr {$x + 8.4}] [expr {$y + 7.0}]
-        if {$row == 3 && $column < 5} {
-            rect m3 [expr {$x + 8.5}] [expr {$y - 3.0}] [expr {[unit_x [expr {$column + 1}]] - 8.5}] [expr {$y + 3.0}]
-        }
-        if {($column == 0 || $column == 5) && $row < 3} {
-            rect m3 [expr {$x - 3.0}] [expr {$y + 7.8}] [expr {$x + 3.0}] [expr {[unit_y [expr {$row + 1}]] - 7.8}]
-        }
-        if {$row == 0} {
-            rect m3 [expr {$x - 7.0}] [expr {$vss_rail_y - 0.7}] [expr {$x + 7.0}] [expr {$y - 7.9}]
-            for {set i -6} {$i <= 6} {incr i} { via2 [expr {$x + $i}] $vss_rail_y }
-        }
+        dummy_unit $column $row 5 3
     }
 }
 hline m2 1.0 [expr {$width - 1.0}] $vss_rail_y 1.2
