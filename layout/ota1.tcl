@@ -11,15 +11,15 @@ foreach old [glob -nocomplain ota1.mag ota1_*.mag] { file delete $old }
 # every device free for source and drain stubs.
 set devices {
     ota1_pin    sky130_fd_pr__pfet_01v8_lvt  6     0.5  3
-    ota1_ptail  sky130_fd_pr__pfet_01v8      2     2    11
+    ota1_ptail  sky130_fd_pr__pfet_01v8      2     2    8
     ota1_pref   sky130_fd_pr__pfet_01v8      2     2    2
     ota1_psrc   sky130_fd_pr__pfet_01v8      2     2    1
     ota1_pcp    sky130_fd_pr__pfet_01v8      0.42  6    1
-    ota1_pmir   sky130_fd_pr__pfet_01v8      3     2    1
-    ota1_pcas   sky130_fd_pr__pfet_01v8      6     2    1
-    ota1_nsink  sky130_fd_pr__nfet_01v8_lvt  0.5   4    1
+    ota1_pmir   sky130_fd_pr__pfet_01v8      4     2    2
+    ota1_pcas   sky130_fd_pr__pfet_01v8      6     2    2
+    ota1_nsink  sky130_fd_pr__nfet_01v8      1     4    1
     ota1_ncn    sky130_fd_pr__nfet_01v8      0.42  8    1
-    ota1_ncas   sky130_fd_pr__nfet_01v8      3     2    1
+    ota1_ncas   sky130_fd_pr__nfet_01v8      6     2    1
 }
 
 # With one gate contact the generator shifts the diffusion off the origin, so
@@ -188,9 +188,8 @@ proc ring {kind x1 y1 x2 y2} {
 # ============================================================================
 # Placement
 # ============================================================================
-# Rows from the bottom: bias pfets, mirror and cascode pfets with the ncp
-# diode, nfet cascodes and bias, two rows of folding sinks, two rows of the
-# input pair.
+# Rows from the bottom: bias pfets, mirror and cascode pfets, nfet cascodes
+# and bias, two rows of folding sinks, two rows of the input pair.
 
 # ---------------------------------------------------------------- wells
 # The input pair has a well of its own, because the schematic ties its bodies
@@ -199,17 +198,17 @@ area nwell -24.2  0.3  24.2 13.9
 area nwell -10.5 33.7  10.5 50.0
 
 # ---------------------------------------------------------------- bias pfets
-put ota1_psrc  xmbsrc -20.1   2.4
-put ota1_pref  xmref  -15.775 2.4
+put ota1_psrc  xmbsrc -16.665 2.4
+put ota1_pref  xmref  -12.34  2.4
 put ota1_ptail xmtail   0     2.4
-put ota1_psrc  xmcsrc  14.63  2.4
+put ota1_psrc  xmcsrc  11.2   2.4
+put ota1_pcp   xmcp    16.38  2.4
 
-# ---------------------------------------------------------------- mirror, cascode pfets and ncp diode
-put ota1_pcas  xmpa   -9.095 8.2
+# ---------------------------------------------------------------- mirror and cascode pfets
+put ota1_pcas  xmpa   -7.95  8.2
 put ota1_pmir  xmma   -2.65  8.2
 put ota1_pmir  xmmb    2.65  8.2
-put ota1_pcas  xmpb    9.095 8.2
-put ota1_pcp   xmcp   17.5   8.2
+put ota1_pcas  xmpb    7.95  8.2
 
 # ---------------------------------------------------------------- nfet cascodes and bias
 put ota1_ncn   xmcn   -9.0  19.4
@@ -251,45 +250,44 @@ foreach {row y flip pattern} $input_rows {
 # ============================================================================
 
 # ---------------------------------------------------------------- bias pfets
-foreach {instance stripes} {xmbsrc 1 xmref {0 2} xmtail {0 2 4 6 8 10} xmcsrc 0} {
+foreach {instance stripes} {xmbsrc 1 xmref {0 2} xmtail {0 2 4 6 8} xmcsrc 0 xmcp 0} {
     foreach index $stripes { tap $instance $index 1.9 }
 }
-foreach index {1 3 5 7 9 11} { tap xmtail $index 2.9 }
+foreach index {1 3 5 7} { tap xmtail $index 2.9 }
 tie xmref 1
+tie xmcp 1
 tap xmbsrc 0 2.9
 tap xmcsrc 1 2.9
-foreach {instance x} {xmbsrc -20.1 xmref -15.775 xmtail 0 xmcsrc 14.63} {
+foreach {instance x} {xmbsrc -16.665 xmref -12.34 xmtail 0 xmcsrc 11.2 xmcp 16.2} {
     gate $instance $x 4.6
 }
-track 1.9  -24.06  24.6
-track 2.9  -11.2   12.76
-track 2.9  -21.405 -17.1
-track 4.6  -20.26  14.79
-jump 15.775 2.9 15.775 3.5
+track 1.9  -24.06 24.6
+track 2.9  -11.2   8.175
+track 2.9  -17.97 -17.1
+track 4.6  -19.2  11.36
+track 4.6   16.04 17.2
+jump 12.345 2.9 12.345 3.5
 
-# ---------------------------------------------------------------- mirror, cascode pfets and ncp diode
-tap xmpa 0 6.8
-tap xmpa 1 7.6
-tap xmpb 0 7.6
-tap xmpb 1 6.8
-tap xmma 0 9.4
-tap xmma 1 6.8
-tap xmmb 0 6.8
-tap xmmb 1 9.4
-tap xmcp 0 6.8
-tie xmcp 1
-gate xmpa -9.095 12.3
-gate xmpb  9.095 12.3
+# ---------------------------------------------------------------- mirror and cascode pfets
+foreach instance {xmpa xmpb} {
+    tap $instance 0 6.8
+    tap $instance 2 6.8
+    tap $instance 1 7.6
+}
+foreach instance {xmma xmmb} {
+    tap $instance 0 9.4
+    tap $instance 2 9.4
+    tap $instance 1 6.8
+}
+gate xmpa -7.95 12.3
+gate xmpb  7.95 12.3
 gate xmma -2.945 13.0
 gate xmmb  2.945 13.0
-gate xmcp 17.5   12.3
-track 6.8  -10.4   -1.345
-track 6.8    1.345 10.4
-track 6.8   14.195 24.6
-track 9.4  -24.06  24.6
-track 12.3  -9.26  17.66
-track 13.0  -8.15   2.81
-via2 24.4 6.8
+track 6.8  -10.4  -2.49
+track 6.8    2.49 10.4
+track 9.4  -24.06 24.6
+track 12.3  -8.11 17.2
+track 13.0  -8.15  2.81
 jump -7.95 7.6 -7.95 8.2
 jump  7.95 7.6  7.95 8.2
 
@@ -311,7 +309,7 @@ gate xmbn    6.5 23.9
 gate xmcsnk 12.0 23.9
 track 15.2   2.785  8.15
 track 15.9 -24.4   23.36
-track 23.2  -9.16  15.94
+track 23.2  -9.16  12.545
 track 23.9 -17.5   12.16
 jump -0.655 18.6 -0.8 19.3
 jump  0.655 18.6  0.8 19.3
@@ -334,7 +332,7 @@ foreach {row vss folda foldb} $sink_tracks {
     track $folda -17.305 13.015
     track $foldb -17.305 13.015
 }
-area metal1 -17.5 27.75 16.98 29.45
+area metal1 -17.5 27.96 16.98 29.24
 via1 -17.3 28.3
 jump -17.3 28.3 -17.3 28.9
 
@@ -392,7 +390,8 @@ line -11.0   2.9  36.0
 line -7.95   8.2  13.0
 line  7.95   8.2  15.2
 line  7.95  15.2  50.9
-line 15.775  3.5  23.2
+line 12.345  3.5  23.2
+line 17.0    4.6  12.3
 line -0.8   19.3  26.3
 line -0.8   26.3  32.4
 line -0.8   32.4  38.1
