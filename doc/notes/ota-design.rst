@@ -22,21 +22,21 @@ four, with the nfet cascode bias diode made of two 15 um devices in series
 (see the note 'OTA: ota2 nfet cascode bias').
 
 The devices were sized from the gm/ID tables of tools/gmid.py. The design
-currents of ota1 and the gm/ID at tt are listed below, as they stand after
-the noise redesign (note 'ota1: sampled noise of the transfer phase').
+currents of ota1 and the gm/ID that the tables give for them at tt and ss
+are listed below.
 
-========  ===========  =======  =================  =====
-Device    Role         Current  Size               gm/ID
-                       (uA)     (w/l um, nf)       tt
-========  ===========  =======  =================  =====
-xmref     ibias diode  1.0      4/2, 2             13.0
-xmtail    tail         5.5      22/2, 11           13.0
-xminp/n   input pair   2.7      4 x 18/0.5, 3      19
-xmsa/b    sinks (lvt)  3.3      3.5/4, 7           9.5
-xmna/b    nfet casc.   0.6      3/2, 1             21
-xmpa/b    pfet casc.   0.6      6/2, 1             16
-xmma/b    mirror       0.6      3/2, 1             14
-========  ===========  =======  =================  =====
+========  ===========  =======  =================  =====  =====
+Device    Role         Current  Size               gm/ID  gm/ID
+                       (uA)     (w/l um, nf)       tt     ss
+========  ===========  =======  =================  =====  =====
+xmref     ibias diode  1.0      4/2, 2             13.0   14.6
+xmtail    tail         4.0      16/2, 8            13.0   14.6
+xminp/n   input pair   2.0      4 x 18/0.5, 3      20.1   21.9
+xmsa/b    sinks        3.5      7/4, 7             13.5   14.2
+xmna/b    nfet casc.   1.5      6/2, 1             20.6   22.9
+xmpa/b    pfet casc.   1.5      12/2, 2            15.8   17.8
+xmma/b    mirror       1.5      8/2, 2             14.3   15.8
+========  ===========  =======  =================  =====  =====
 
 The three bias branches draw 0.5 uA each in ota1 and 0.125 uA each in ota2.
 
@@ -111,9 +111,9 @@ With ota1 fed from the bias cell at ss, integrator1_settling reads 0.060%
 =========
 
 The sampled noise of ota1 in the first integrator's transfer phase is taken
-by the bench integrator1_noise; the figures and the redesign that halved it
-are in the note 'ota1: sampled noise of the transfer phase'. It remains above
-the kT/C of the sampling capacitors at every corner.
+by the bench integrator1_noise; it is 3.1 to 5.9 times the kT/C of the
+sampling capacitors, and the note 'ota1: sampled noise of the first
+integrator's OTA' gives the figures and a quieter design that was withdrawn.
 
 The OTA currents follow the corner spread of the bias cell, so the supply
 currents at ff exceed their budgets as given in section 3.

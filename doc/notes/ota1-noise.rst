@@ -149,3 +149,17 @@ branch then carries about 0.37 uA, and its slow recovery after the reversal
 step is the likely cause. No run has separated it further. The tail was set
 to 5.5 uA, which leaves 0.75 uA in each branch, and the bench then read
 0.034%.
+
+Withdrawn
+=========
+
+On the drawn first integrator the quieter ota1 did not settle at ss. With
+the bias cell's current, 27% low at ss, its 0.6 uA cascode branches slewed
+too slowly through the reversal steps, and integrator1_settling read 0.157%
+against the 0.1% limit (CI run of 2026-12-23, extracted integrator1). More
+bias current (1.5 uA) or a smaller tail settled it (0.048% and 0.081%) but
+took the gain at ss and ff, 1.62 V, 85 C to 49.8 dB and 59.1 dB. The earlier
+ota1 reads 0.084% at ss on the same drawn core with gain of at least 61.7 dB
+at every crossing, so it is kept, and its noise ratio of 4.86 (tt), 3.13 (ss)
+and 5.93 (ff) stays open in signoff/pending (signoff sim runs of
+2026-12-23, extracted integrator1).
