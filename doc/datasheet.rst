@@ -23,16 +23,27 @@ is the bit. ota1's output is vcm + y1 in phase 2 and vcm - y1 in phase 1.
 Each plate of Ci1 arriving at vg from out1 brings its bottom-plate parasitic
 charge into vg, which would move the pole of the first integrator to about
 1.011 per period (integrator1_pole read +1.11% per period at tt with the
-compensation pair shrunk, schematic). Ci1 is built of 28 units of 0.5 pF, half facing each way, so
-both plates carry the same parasitic. A compensation pair of 75 fF MIM
-capacitors samples out1 against vcm in one phase and is turned round onto vg
-in the next, returning the opposite charge at each reversal.
+compensation pair shrunk, schematic). Ci1 is built of 28 units of 0.5 pF,
+half facing each way, so both plates carry the same parasitic. A
+compensation pair of 103 fF MIM capacitors samples out1 against vcm in one
+phase and is turned round onto vg in the next, returning the opposite charge
+at each reversal. The pair is sized on the extracted layout, where each
+plate carries about 150 fF.
 
 The second integrator samples out1 at the end of phase 2 and adds
 c y1 - d v Vref in phase 1. The comparator decides the sign of out2 - vcm on
 the fall of phase 1 and raises ready. A's reference switches close on p2d,
 ready and the bit, so a late decision only delays the connection of a
-floating bottom plate. B and integrator 2 use the latched bit in phase 1.
+floating bottom plate. A decision that never came would drop A's whole
+packet, so the comparator must raise ready within 50 ns of its clock for
+every input from 0.1 mV to 0.3 V of either sign. Its offset and kickback
+may reach 10 mV, since both integrators shape them. B and integrator 2 use
+the latched bit in phase 1.
+
+The first integrator (ota1, p2d_sampler and integrator1_feedback) is drawn,
+and every figure of it and of the whole modulator comes from its extracted
+netlist. The other blocks are schematics with junction areas and estimated
+wire loads.
 
 2 Capacitors and coefficients
 =============================
@@ -40,107 +51,70 @@ floating bottom plate. B and integrator 2 use the latched bit in phase 1.
 The loop coefficients are set by the capacitor ratios listed below, which
 give a c / d = 0.25.
 
-=========  =============================  =========  ===========
-Symbol     Capacitors                     Ratio      Units
-=========  =============================  =========  ===========
-a          CsA = CsB = 2 pF, Ci1 = 14 pF  1/7        0.5 pF
-c          Cin2 = 0.7 pF, Ci2 = 1.4 pF    1/2        0.1 pF
-d          Cd = 0.4 pF, Ci2 = 1.4 pF      2/7        0.1 pF
-Cc         2 x 75 fF                      --         one each
-=========  =============================  =========  ===========
+=========  ==============================  =========  ==========  ==========  ===========  ===========  ======
+Figure                  ss 1.62 V  ff 1.62 V   ff 1.98 V   ss 1.62 V    ff 1.98 V    Limit
+                        85 C       85 C        -20 C       -20 C, R C   85 C, R C
+                                                           low          high
+======================  =========  ==========  ==========  ===========  ===========  ======
+ota1 gain (dB)          61.7       63.0        68.9        69.3         68.1         >= 60
+ota1 phase (deg)        90.8       88.0        86.8        94.3         87.5         >= 60
+ota2 gain (dB)          67.4       67.1        71.2        70.7         70.6         --
+ota2 phase (deg)        87.1       85.1        83.4        87.7         85.1         >= 45
+settling (%)            0.022      0.018       0.001       0.046        0.025        <= 0.1
+pole error (%)          +0.009     -0.005      -0.008      +0.213       -0.196       <= 0.3
+offset, nominal (mV)    0.088      0.032       0.124       0.053        0.157        <= 1
+comparator ready (ns)   4.52       2.15        1.18        5.57         1.41         <= 50
+kickback (mV)           8.6        10.3        12.5        7.9          12.9         --
+phase non-overlap (ns)  1.54       0.99        0.69        1.45         0.78         >= 0.5
+bias start-up (us)      2.78       2.02        1.40        4.56         1.26         <= 100
+======================  =========  ==========  ==========  ===========  ===========  ======
 
-3 Timing
-========
+The bias start-up figure is the 1 us supply ramp; with the 1 ms ramp the
+currents were settled when the ramp ended at every crossing. The comparator
+made no wrong decision at 20 mV or more and left no decision undecided at
+any crossing. The DAC selects leave 0.35 ns (ff 1.98 V -20 C) to 0.79 ns
+before the next phase closes; a select still on at that moment only joins a
+reference to vcm or to vin through a bottom plate whose packet is already
+frozen.
 
-One clock period runs as shown below. Phase 1 is high while clk is high.
+The pole error follows the capacitor corner alone. With typical capacitors
+it stays within 0.01% at the three crossings, while low capacitors give
++0.21% and high ones -0.18%, because the kit's corner scales the MIM
+compensation pair but not the extracted wiring that it cancels.
 
-====  ==============  =================================================
-Step  Edge            Action
-====  ==============  =================================================
-1     p1 rises        A samples vin. B transfers with R(-v). Ci1 in
-                      orientation 1. Integrator 2 transfers c y1 - d v.
-2     p1 falls        the comparator is clocked and raises ready; the SR
-                      latch holds the bit.
-3     p2, p2d rise    A transfers with R(v) once ready is high. Ci1 in
-                      orientation 2. Integrator 2 samples out1. B samples
-                      vin.
-====  ==============  =================================================
 
-The phase generator is made of 28 sky130_fd_sc_hd cells. Each delayed phase
-follows its phase through three clkdlybuf4s50_1 cells, and each phase starts
-one delay cell after the other delayed phase has fallen.
-
-4 Blocks
-========
-
-The leaf cells and their supply currents at tt are listed below.
-
-======================  ===================================  ===========
-Cell                    Contents                             Current
-======================  ===================================  ===========
-p2d_sampler             CsA, CsB and 10 LVT transmission     --
-                        gates
-integrator1_feedback    Ci1, the Cc pair, reversal and       --
-                        reset switches
-ota1                    folded cascode, pfet_01v8_lvt pair   9.2 uA
-integrator2_network     Ci2, Cin2, Cd and their switches     --
-ota2                    folded cascode, ota1 scaled by 1/4   2.6 uA
-comparator              StrongARM latch, SR latch, ready     below 0.1 uA
-bias                    beta multiplier on res_xhigh_po,     1.3 uA
-                        cascoded outputs, start-up
-phase_generator         28 standard cells                    0.37 uA
-======================  ===================================  ===========
-
-The OTA currents include their 1.0 uA and 0.5 uA references. They are from
-ota1_ac and ota2_ac at tt, the bias current from bias_startup at tt, and the
-comparator and phase generator currents from their design benches
-comparator_decision and phase_timing at tt (schematic).
-
-5 Bench figures
-===============
-
-Every bench drives the circuit through real source impedances (vin 1 kOhm,
-vcm and references 100 Ohm, clk and rst 50 Ohm, 5 ns edges), starts from
-reset, and loads each block with its next stage. The figures are defined as
-follows.
-
-=====================  =====================================================
-Figure                 Definition
-=====================  =====================================================
-modulator_dc           vin = vcm + 0.4 V x level. 4 periods of reset, 64 to
-error_pct              settle, 512 measured. The bits are read in the middle
-                       of phase 1, weighted by a triangular window, mapped
-                       to -1..+1 and compared with level. The error is given
-                       in percent of the 0.8 V full scale.
-modulator_dc           every current from vdd, averaged over the 512
-power_uw               measured periods, times vdd
-ota1_ac gain_db,       open-loop gain at 1 Hz and loop phase margin in the
-pm_deg                 transfer-phase configuration, worst over out at vcm
-                       and vcm +/- 0.35 V (ota2: +/- 0.3 V)
-integrator1_settling   six transfers of large packets from reset at
-error_pct              vin = vcm - 0.24 V, against the same run at eight
-                       times the period, in percent of each step, read 10 ns
-                       before each clock edge
-integrator1_offset     two runs from reset at vin = vcm with bits 1, 0 and
-offset_mv              0, 1. Each gives the net step of y1 over four packets
-                       divided by 4a; the offset is the magnitude of their
-                       mean, so the pole term cancels. The run fails if
-                       the first bit's two packets are not 2a Vref within
-                       10%.
-integrator1_pole       two runs from reset, preset by one bit of 0 and of 1,
-pole_error_pct         then the same alternating bits for 64 periods. The
-                       pole is fitted to the difference of the two y1
-                       trajectories; the figure is its distance from one.
-                       The run fails if the presets are not 4a Vref apart
-                       within 10%.
-bias_startup           time from the end of the supply ramp until both bias
-settle_us              currents stay within 1% of the values of a second
-                       bias held in its conducting state in the same deck;
-                       the run fails if they never get there
-=====================  =====================================================
-
-6 Plots
+9 Noise
 =======
+
+The noise of the first integrator's transfer phase is estimated with
+integrator1_noise on the extracted integrator1 (signoff sim runs of
+2026-12-23), because ngspice has no periodic noise analysis. The figures
+below are referred to the input and are the noise that one transfer leaves
+on Ci1, against kT/Cs of one 2 pF sampling capacitor. The model takes them
+with kT/Cs as the noise of each packet.
+
+======  ==================  =========  ===========  ==================
+Corner  transfer_noise_uv   ktc_uv     noise_ratio  packet_noise_uv
+======  ==================  =========  ===========  ==================
+tt      100.3               45.5       4.86         110.2
+ss      74.0                41.8       3.13         85.0
+ff      121.1               49.7       5.93         130.9
+======  ==================  =========  ===========  ==================
+
+The architecture budgets ota1's noise at most equal to kT/C. The input pair
+and the switches alone give about that much, and ota1's folding sinks most
+of the rest. A quieter ota1 halved the ratio but left the drawn core
+slew-limited at ss, and was withdrawn (note 'ota1: sampled noise of the
+first integrator's OTA'). The budget is open in signoff/pending until the
+model shows what the SNDR row needs.
+
+The bias cell's res_xhigh_po shows noise only in its two head resistors
+(about 0.027 uV across Ci1 at tt). The kit models its body as a behavioural
+resistor, which ngspice's .noise treats as silent, so the figures above do
+not hold the body's noise.
+
+10 Plots
+========
 
 The plots below were drawn by tools/plot_datasheet.py from the waveforms of
 the sign-off run of 2026-12-23 (schematic). The first shows out1, out2 and
