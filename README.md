@@ -12,8 +12,10 @@ runs from one supply of 1.62 V to 1.98 V over -20 C to 85 C, on the kit's
 1.8 V devices.
 
 The modulator is built as hand-written SPICE subcircuits, one block a file,
-and simulated on transistors in ngspice. The sinc3 decimator, the
-real-number model and the layout of the first integrator are not built yet
+and simulated on transistors in ngspice. The first integrator is drawn with
+Magic and the kit's device generators (layout/), passes DRC and LVS, and
+every figure of it and of the whole modulator comes from its extracted
+netlist. The sinc3 decimator and the real-number model are not built yet
 (section 4).
 
 ## 1 Block diagram
@@ -31,8 +33,10 @@ real-number model and the layout of the first integrator are not built yet
 
 The leaves are in ip/: p2d_sampler, integrator1_feedback, ota1,
 integrator2_network, ota2, comparator, bias and phase_generator. The parents
-integrator1, integrator2 and sd2_modulator join them and carry the estimated
-wire and bottom-plate capacitances. The top cell has the ports below.
+integrator2 and sd2_modulator join them and carry the estimated wire and
+bottom-plate capacitances. integrator1 is drawn: layout/ places the drawn
+ota1, p2d_sampler and integrator1_feedback and wires them, and its extracted
+netlist stands in every bench. The top cell has the ports below.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -46,75 +50,76 @@ wire and bottom-plate capacitances. The top cell has the ports below.
 
 ## 2 Results
 
-The figures below come from the CI run of `signoff run signoff/modulator.toml`
-on 2026-12-23. Every figure is from the schematic (transistors, with junction
-areas and estimated parasitics); nothing is extracted yet and the model is not
-built. The worst value over the row's corners, levels and samples is given,
-and then the value at tt.
+The figures below come from one run of `bash .ci/run` in a clean clone of
+commit b271cb0 on 2026-12-23, with an empty HOME. The first integrator and
+ota1 are simulated from their extracted layout, every other block from its
+schematic (signoff's table says "on the schematic" for every row of this
+configuration of kind models). The worst value over the row's corners,
+levels and samples is given.
 
-| Row | Limit | Worst (where) | tt | Source | Status |
-|---|---|---|---|---|---|
-| analog_power | at most 36 uW | 24.52 uW (tt, level 0.5) | 24.52 uW | schematic | met |
-| function_typical | at most 0.5% | 0.353% (tt, level -0.25) | 0.353% | schematic | met |
-| function_corners | at most 0.5% | 0.281% (tt, level 0.5) | 0.281% | schematic | met |
-| ota1_gain | at least 60 dB | 68.76 dB (ff) | 69.29 dB | schematic | met |
-| ota1_phase_margin | at least 60 deg | 87.3 deg (ff) | 88.4 deg | schematic | met |
-| settling | at most 0.1% | 0.060% (ss) | (ss only) | schematic | met |
-| offset | at most 1 mV | 0.678 mV (ff, sample 24) | 0.259 mV | schematic, 30 samples | met |
-| ota2_phase_margin | at least 45 deg | 83.9 deg (ff) | 84.7 deg | schematic | met |
-| bias_startup | at most 100 us | 4.67 us (ss, 1 us ramp) | 2.07 us | schematic | met |
-| integrator1_pole (own row) | at most 0.3% | 0.219% (ff) | 0.052% | schematic | met |
-| sndr, sndr_stretch, hd2 | | | | model | pending: model not built |
-| model_agreement | at most 1% | | | model | pending: model not built |
-| decimator rows | | | | logic | pending: decimator not built |
+| Row | Limit | Worst (where) | Source | Status |
+|---|---|---|---|---|
+| analog_power | at most 36 uW | 24.71 uW (tt, level 0.5) | extracted core | met |
+| function_typical | at most 0.5% | 0.204% (tt, level -0.6) | extracted core | met |
+| function_corners | at most 0.5% | 0.237% (ff, level 0.5) | extracted core | met |
+| ota1_gain | at least 60 dB | 68.45 dB (ff) | extracted ota1 | met |
+| ota1_phase_margin | at least 60 deg | 86.9 deg (ff) | extracted ota1 | met |
+| settling | at most 0.1% | 0.084% (ss) | extracted core | met |
+| settling, drawn core alone | at most 0.1% | met (ss) | extracted core | met |
+| offset | at most 1 mV | 0.349 mV (ff, sample 24) | extracted core, 30 samples | met |
+| ota2_phase_margin | at least 45 deg | 83.9 deg (ff) | schematic | met |
+| bias_startup | at most 100 us | 4.63 us (ss, 1 us ramp) | schematic | met |
+| integrator1_pole (own row) | at most 0.3% | 0.195% (ff) | extracted core | met |
+| comparator_ready (own row) | at most 50 ns | 5.60 ns (ss) | schematic | met |
+| lost_packets, both rows (own) | 0 | 0 (every corner and level) | extracted core | met |
+| phase_gap (own row) | at least 0.5 ns | 0.689 ns (ff) | schematic | met |
+| sndr, sndr_stretch, hd2, model_agreement | | | model | pending: model not built |
+| decimator rows | | | logic | pending: decimator not built |
 
-Every transistor row is met at ss and ff as well as at tt. The run's
-modulator_dc benches at level 0.5 printed the settled extremes of out1 and
-out2 below, read at the end of every phase over the 512 measured periods.
-
-| Corner | vcm (V) | out1 (V) | out2 (V) |
-|---|---|---|---|
-| tt | 0.90 | 0.651 to 1.120 | 0.815 to 1.100 |
-| ss | 0.81 | 0.512 to 1.079 | 0.686 to 1.061 |
-| ff | 0.99 | 0.718 to 1.234 | 0.897 to 1.219 |
-
-At tt out1 stays within vcm - 0.249 V and vcm + 0.220 V, and out2 within
-vcm - 0.085 V and vcm + 0.200 V. The unsettled peaks are larger. At tt the
-same run printed out1 from 0.519 V to 1.246 V and out2 from 0.581 V to
-1.388 V (out1_peak and out2_peak), the short excursions at the start of each
-transfer before the OTAs have responded.
-
-One modulator_dc run (580 clock periods, 305 MOSFETs of which 134 are in the
-phase generator's standard cells) took 4 min 36 s of CPU time at tt on this
-machine (schematic, `signoff sim` at tt, level 0.5). The whole CI run took
-the wall time given in section 3.
+signoff/integrator1.toml ended SIGNOFF PASS (DRC and LVS of the four drawn
+cells, the settling row of the drawn core alone, two planted faults caught)
+and signoff/modulator.toml SIGNOFF OPEN, with only the model and decimator
+rows open. The corner crossings, the noise estimate and the layout are in
+the datasheet.
 
 ## 3 Use
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`); only its last line SIGNOFF PASS means signed off. It also
-needs ngspice with the sky130A kit under `$PDK_ROOT`, GNU make, and Python 3
-with numpy and pytest. The two commands below set up the tools and run the
-tests and the sign-off.
+needs ngspice with the sky130A kit under `$PDK_ROOT`, Magic and KLayout, GNU
+make, and Python 3 with numpy and pytest. The two commands below set up the
+tools and run the tests and the sign-off.
 
     make setup
     make test
 
 `make test` runs the short tests of the measurement code (pytest), builds the
-gm/ID tables (`make gmid`, into build/gmid), runs `signoff run` on every
+gm/ID tables (`make gmid`, into build/gmid) and the GDS of the drawn first
+integrator (`make layout`, into build/layout), runs `signoff run` on every
 configuration in signoff/ and prints signoff/pending, the list of what is not
-met or not built yet. `signoff sim signoff/modulator.toml BENCH --corner tt`
-runs one bench at one corner, including the design benches phase_timing and
-comparator_decision, which have no rows. Two CI runs of 2026-12-23 (`bash
-.ci/run` in a clean clone, empty HOME) took 525 s and 678 s of wall time on
-8 cores, of which the sign-off took 476 s and 620 s.
+met or not built yet. signoff/integrator1.toml checks DRC and LVS of the
+four drawn cells and the settling of the drawn core alone;
+signoff/modulator.toml holds every other row.
+
+`signoff sim signoff/modulator.toml BENCH --corner tt` runs one bench at one
+corner. Three make targets run what is too long for CI and is recorded in the
+datasheet: `make crossings` (each block's shortest bench at the five corner
+crossings), `make levels` (modulator_dc at thirteen DC levels at tt) and
+`make mismatch` (modulator_dc with ten mismatch samples, and the check that
+every capacitor unit and input-pair finger draws its own mismatch).
+
+One modulator_dc run on the extracted first integrator takes about 19
+minutes of CPU time at tt (signoff sim at level -0.15, trtol = 1, two runs
+together took 37.5 CPU-minutes), three times the 6 minutes it took at the
+default time step. The CI run named in section 2 took 1307 s of wall time on
+8 cores.
 
 ## 4 Not built yet
 
 The real-number SystemVerilog model with its characterisation and FFT code,
-the sinc3 decimator with its benches and flow script, the layout of the first
-integrator, and the planted faults in the model, the layout and the logic are
-not built. Each stands in signoff/pending with its reason.
+the sinc3 decimator with its benches and flow script, and the planted faults
+in the model and the logic are not built. Each stands in signoff/pending with
+its reason, as does the noise budget of ota1, which is measured and not met.
 
 ## 5 Documents
 
