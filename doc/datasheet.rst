@@ -51,7 +51,192 @@ wire loads.
 The loop coefficients are set by the capacitor ratios listed below, which
 give a c / d = 0.25.
 
-=========  ==============================  =========  ==========  ==========  ===========  ===========  ======
+=========  =============================  =========  ===========
+Symbol     Capacitors                     Ratio      Units
+=========  =============================  =========  ===========
+a          CsA = CsB = 2 pF, Ci1 = 14 pF  1/7        0.5 pF
+c          Cin2 = 0.7 pF, Ci2 = 1.4 pF    1/2        0.1 pF
+d          Cd = 0.4 pF, Ci2 = 1.4 pF      2/7        0.1 pF
+Cc         2 x 103 fF                     --         one each
+=========  =============================  =========  ===========
+
+3 Timing
+========
+
+One clock period runs as shown below. Phase 1 is high while clk is high.
+
+====  ==============  =================================================
+Step  Edge            Action
+====  ==============  =================================================
+1     p1 rises        A samples vin. B transfers with R(-v). Ci1 in
+                      orientation 1. Integrator 2 transfers c y1 - d v.
+2     p1 falls        the comparator is clocked and raises ready; the SR
+                      latch holds the bit.
+3     p2, p2d rise    A transfers with R(v) once ready is high. Ci1 in
+                      orientation 2. Integrator 2 samples out1. B samples
+                      vin.
+====  ==============  =================================================
+
+The phase generator is made of 28 sky130_fd_sc_hd cells. Each delayed phase
+follows its phase through three clkdlybuf4s50_1 cells, and each phase starts
+one delay cell after the other delayed phase has fallen. The timing limits
+that the benches check are listed below.
+
+=========================  =======  ===================================
+Interval                   Limit    Bench and figure
+=========================  =======  ===================================
+non-overlap of p1 and p2   0.5 ns   phase_timing nonoverlap_ns, worst of
+                                    both gaps
+comparator clock to ready  50 ns    comparator_decision ready_ns, worst
+                                    over the sweep
+ready in every phase 2     always   modulator_dc lost_packets = 0
+=========================  =======  ===================================
+
+4 Blocks
+========
+
+The leaf cells and their supply currents at tt are listed below.
+
+======================  ===================================  ===========
+Cell                    Contents                             Current
+======================  ===================================  ===========
+p2d_sampler             CsA, CsB and 10 LVT transmission     --
+                        gates
+integrator1_feedback    Ci1, the Cc pair, reversal and       --
+                        reset switches
+ota1                    folded cascode, pfet_01v8_lvt pair   9.2 uA
+integrator2_network     Ci2, Cin2, Cd and their switches     --
+ota2                    folded cascode, ota1 scaled by 1/4   2.6 uA
+comparator              StrongARM latch, SR latch, ready     0.014 uA
+bias                    beta multiplier on res_xhigh_po,     1.3 uA
+                        cascoded outputs, start-up
+phase_generator         28 standard cells                    0.36 uA
+======================  ===================================  ===========
+
+The OTA currents include their 1.0 uA and 0.5 uA references. The ota1, ota2
+and bias figures are from ota1_ac, ota2_ac and bias_startup at tt in the CI
+run of the previous landing (schematic), whose ota1 has the same sizes as
+the drawn one. The comparator and
+phase generator currents are from signoff sim runs of comparator_decision and
+phase_timing at tt on 2026-12-23 (schematic).
+
+5 Bench figures
+===============
+
+Every bench drives the circuit through real source impedances (vin 1 kOhm,
+vcm and references 100 Ohm, clk and rst 50 Ohm, 5 ns edges), starts from
+reset, and loads each block with its next stage. The figures are defined as
+follows.
+
+=====================  =====================================================
+Figure                 Definition
+=====================  =====================================================
+modulator_dc           vin = vcm + 0.4 V x level. 4 periods of reset, 64 to
+error_pct              settle, 512 measured. The bits are read in the middle
+                       of phase 1, weighted by a triangular window, mapped
+                       to -1..+1 and compared with level. The error is given
+                       in percent of the 0.8 V full scale.
+modulator_dc           every current from vdd, averaged over the 512
+power_uw               measured periods, times vdd
+ota1_ac gain_db,       open-loop gain at 1 Hz and loop phase margin in the
+pm_deg                 transfer-phase configuration, worst over out at vcm
+                       and vcm +/- 0.35 V (ota2: +/- 0.3 V)
+integrator1_settling   six transfers of large packets from reset at
+error_pct              vin = vcm - 0.24 V, against the same run at eight
+                       times the period, in percent of each step, read 10 ns
+                       before each clock edge
+integrator1_offset     two runs from reset at vin = vcm with bits 1, 0 and
+offset_mv              0, 1. Each gives the net step of y1 over four packets
+                       divided by 4a; the offset is the magnitude of their
+                       mean, so the pole term cancels. The run fails if
+                       the first bit's two packets are not 2a Vref within
+                       10%.
+integrator1_pole       two runs from reset, preset by one bit of 0 and of 1,
+pole_error_pct         then the same alternating bits for 64 periods. The
+                       pole is fitted to the difference of the two y1
+                       trajectories; the figure is its distance from one.
+                       The run fails if the presets are not 4a Vref apart
+                       within 10%.
+bias_startup           time from the end of the supply ramp until both bias
+settle_us              currents stay within 1% of the values of a second
+                       bias held in its conducting state in the same deck;
+                       the run fails if they never get there
+modulator_dc           count of phases 2 after reset, of 576, in which
+lost_packets           ready never rose, so A's reference packet was lost
+comparator_decision    clock (clkc at vdd/2) to ready (at vdd/2), worst over
+ready_ns               20 decisions from 0.1 mV to 300 mV of both signs, inp
+                       driven by ota2 with the bias cell inside
+                       integrator2_network held in phase 2; a ready that
+                       never rises is found in a later period and reads
+                       microseconds
+phase_timing           the smaller of the two gaps between a delayed phase
+nonoverlap_ns          turning off and the other phase turning on, each edge
+                       taken where both the phase and its complement have
+                       crossed vdd/2
+integrator1_settling   the drawn core alone, with phases from the bench's
+error_pct (drawn)      sources on the phase generator's schedule at ss, a
+                       1 uA bench bias and integrator 2 as its load,
+                       measured as above
+integrator1_noise      switches held in phase 2, .noise across Ci1 from
+noise_ratio            64 kHz to 10 GHz, referred to the input through
+                       Ci1/Cs = 7, over kT/Cs of one 2 pF capacitor at the
+                       corner's temperature (an estimate: ngspice has no
+                       periodic noise analysis)
+=====================  =====================================================
+
+7 Layout
+========
+
+The first integrator is drawn by layout/ with Magic and the kit's device
+generators, and CI builds its GDS (make layout). It holds four cells. ota1,
+p2d_sampler and integrator1_feedback are drawn as cells of their own, each
+with its ports brought to one edge as metal2 stubs, and integrator1 places
+them and joins them through a channel with one metal3 track per net. The
+cell sizes are listed below.
+
+====================  ==============  =============================================
+Cell                  Size (um)       Arrangement
+====================  ==============  =============================================
+ota1                  49.8 x 51.3     input pair as 2 rows ABBA over BAAB with
+                                      dummies, in its own n-well on tail; folding
+                                      sinks interleaved over two rows with
+                                      dummies; matched pairs mirrored about the
+                                      centre line
+p2d_sampler           145.1 x 113.2   CsA and CsB in one 6 x 4 array, ABBA over BAAB
+                                      with a ring of dummies; ten transmission
+                                      gates below
+integrator1_feedback  189.2 x 163.9   Ci1 as 28 units in a 6 x 5 block, both
+                                      orientations on one centroid, the Cc pair in
+                                      the two corners of the lowest row, a ring of
+                                      dummies; switches below
+integrator1           344.3 x 252.4   sampler and feedback side by side, ota1 below
+                                      the channel
+====================  ==============  =============================================
+
+Every dummy has all its terminals on one supply, so LVS drops it. Both plates
+of Ci1 are routed alike and carry 135 fF each to the substrate in the
+extraction, with 150 fF in all once the switch junctions are counted
+(signoff extract and a small AC deck on the extracted leaves, 2026-12-23). The
+extracted netlist keeps every MIM unit and every input-pair finger as a
+device of its own, so each draws its own mismatch.
+
+The picture below was drawn by tools/plot_layout.py (make plots) from the GDS
+that make layout builds.
+
+.. image:: plots/integrator1_layout.png
+
+8 Corners and crossings
+=======================
+
+Each block's shortest bench was run once outside CI at the crossings that
+the supply and temperature ranges allow, with the real bias cell, on the
+extracted integrator1 and ota1 and the schematic of the other blocks
+(benches/crossings.toml with signoff sim, runs of 2026-12-23; make crossings
+repeats them). The bias start-up and ota2 runs held the schematic ota1 as
+load, and the comparator and phase generator runs are schematic. The passive corner is typical unless named. Every row holds
+at every crossing, and the worst figures are listed below.
+
+======================  =========  ==========  ==========  ===========  ===========  ======
 Figure                  ss 1.62 V  ff 1.62 V   ff 1.98 V   ss 1.62 V    ff 1.98 V    Limit
                         85 C       85 C        -20 C       -20 C, R C   85 C, R C
                                                            low          high
@@ -79,7 +264,7 @@ frozen.
 
 The pole error follows the capacitor corner alone. With typical capacitors
 it stays within 0.01% at the three crossings, while low capacitors give
-+0.21% and high ones -0.18%, because the kit's corner scales the MIM
++0.21% and high ones -0.20%, because the kit's corner scales the MIM
 compensation pair but not the extracted wiring that it cancels.
 
 

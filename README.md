@@ -65,7 +65,7 @@ levels and samples is given.
 | ota1_gain | at least 60 dB | 68.45 dB (ff) | extracted ota1 | met |
 | ota1_phase_margin | at least 60 deg | 86.9 deg (ff) | extracted ota1 | met |
 | settling | at most 0.1% | 0.084% (ss) | extracted core | met |
-| settling, drawn core alone | at most 0.1% | met (ss) | extracted core | met |
+| settling, drawn core alone | at most 0.1% | 0.041% (ss) | extracted core | met |
 | offset | at most 1 mV | 0.349 mV (ff, sample 24) | extracted core, 30 samples | met |
 | ota2_phase_margin | at least 45 deg | 83.9 deg (ff) | schematic | met |
 | bias_startup | at most 100 us | 4.63 us (ss, 1 us ramp) | schematic | met |
