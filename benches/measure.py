@@ -104,7 +104,7 @@ def error_pct(density, level):
     return abs(density - level) * VREF_V / FULL_SCALE_V * 100
 
 
-def modulator_bits(waves):
+def modulator_bits(waves, settle=PERIODS_SETTLE, count=PERIODS_MEASURED):
     """The measured bits: one a period, read in the middle of phase 1."""
     time = column(waves, "time")
     half = half_supply(waves)
@@ -117,10 +117,10 @@ def modulator_bits(waves):
     if rises.size < 2:
         raise MeasureError("the clock does not run after reset")
     period = float(np.median(np.diff(rises)))
-    needed = PERIODS_SETTLE + PERIODS_MEASURED
+    needed = settle + count
     if rises.size < needed:
         raise MeasureError(f"{rises.size} periods after reset, {needed} needed")
-    at = rises[PERIODS_SETTLE:needed] + period / 4
+    at = rises[settle:needed] + period / 4
     bit = sample(time, column(waves, "v(bit)"), at)
     return (bit > half).astype(int)
 
@@ -314,7 +314,32 @@ def run_pole(folder):
     print(f"pole_error_pct = {abs(error):.6f}")
 
 
-COMMANDS = {"density": run_density, "settling": run_settling, "offset": run_offset, "pole": run_pole}
+SINE_POINTS = 4096
+SINE_BIN = 7
+
+
+def run_sine(folder):
+    """Spectrum of the transistor modulator's record, with the model's code."""
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
+    import spectrum
+    waves = read_waves(os.path.join(folder, "modulator.txt"))
+    bits = modulator_bits(waves, PERIODS_SETTLE, SINE_POINTS)
+    with open(os.path.join(folder, "sine_bits.txt"), "w") as handle:
+        handle.write("".join(f"{bit}\n" for bit in bits))
+    try:
+        figures = spectrum.spectral_figures(bits, 256e3, SINE_BIN, 1e3)
+    except spectrum.SpectrumError as error:
+        raise MeasureError(str(error)) from None
+    for name, value in figures.items():
+        if isinstance(value, float):
+            print(f"{name} = {value:.3f}")
+    for node in ("out1", "out2"):
+        values = column(waves, f"v(xdut.{node})")
+        print(f"{node}_min = {float(values.min()):.6f}")
+        print(f"{node}_max = {float(values.max()):.6f}")
+
+
+COMMANDS = {"density": run_density, "sine": run_sine, "settling": run_settling, "offset": run_offset, "pole": run_pole}
 
 
 def main(argv):

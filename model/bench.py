@@ -1,0 +1,199 @@
+# ============================================================================
+# bench.py -- characterises the blocks, runs the model, prints its figures
+# ============================================================================
+"""Command bench of the modulator model.
+
+    python3 model/bench.py sine        SNDR, harmonics and swing on a sine
+    python3 model/bench.py agreement   model against the transistors at DC
+    python3 model/bench.py record      the model on the transistor sine's record
+
+Both characterise the blocks at the run's corner and mismatch sample
+through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, write the parameter file into
+$SIGNOFF_DIR, and run sd2_model.sv in Icarus.
+"""
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import blocks  # noqa: E402
+import integrator  # noqa: E402
+import measure  # noqa: E402
+import spectrum  # noqa: E402
+
+FS_HZ = 256e3
+BAND_HZ = 1e3
+POINTS = 65536
+SIGNAL_BIN = 41
+AMPLITUDE_V = 0.2             # -6 dBFS of the 0.4 V reference
+SETTLE_PERIODS = 1024
+AGREEMENT_LEVELS = (-0.5, 0.0, 0.5)
+
+# Capacitor ratios of the second integrator, in units of 0.1 pF
+# (Ci2 14, Cin2 7, Cd 4 units, and about 1 unit on its virtual ground).
+SECOND_INTEGRATOR = {
+    "c_coeff": 7 / 14,
+    "d_coeff": 4 / 14,
+    "ota2_load_ratio": (7 + 4 + 1) / 14,
+}
+# (Cs + Cvg) / Ci1: 2 pF and about 0.4 pF on vg against 14 pF
+OTA1_LOAD_RATIO = 2.4 / 14
+
+
+class BenchError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- parameters
+def characterise(folder):
+    parameters = {"vref": measure.VREF_V, "ota1_load_ratio": OTA1_LOAD_RATIO}
+    parameters.update(SECOND_INTEGRATOR)
+    parameters.update(integrator.characterise_integrator(folder))
+    parameters.update(blocks.characterise_blocks(folder))
+    path = os.path.join(folder, "model_parameters.txt")
+    with open(path, "w") as handle:
+        for name, value in parameters.items():
+            handle.write(f"{name} {value:.12g}\n")
+    return path, parameters
+
+
+# ---------------------------------------------------------------- model
+def seed():
+    text = os.environ.get("SIGNOFF_SEED", "")
+    return int(text) if text else 1
+
+
+def compile_model(folder, parameters_path):
+    binary = os.path.join(folder, "model.vvp")
+    command = ["iverilog", "-g2012", "-o", binary,
+               f'-Pmodel_tb.PARAMETERS="{parameters_path}"', f"-Pmodel_tb.SEED={seed()}",
+               os.path.join(ROOT, "model", "sd2_model.sv"), os.path.join(ROOT, "model", "model_tb.sv")]
+    result = subprocess.run(command, capture_output=True, text=True)
+    if result.returncode != 0 or not os.path.isfile(binary):
+        raise BenchError(f"iverilog failed: {result.stdout}{result.stderr}")
+    return binary
+
+
+def run_model(binary, bits_path, arguments):
+    result = subprocess.run(["vvp", "-n", binary, f"+bits={bits_path}"] + arguments,
+                            capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    if result.returncode != 0 or "FATAL" in text.upper() or "$finish called" not in text:
+        raise BenchError(f"the model did not finish: {text}")
+    figures = {}
+    for name in ("y1_peak_high", "y1_peak_low", "y2_peak_high", "y2_peak_low", "acd"):
+        match = re.search(rf"^{name} = (\S+)$", text, re.MULTILINE)
+        if not match:
+            raise BenchError(f"the model printed no {name}")
+        figures[name] = float(match.group(1))
+    return figures
+
+
+# ---------------------------------------------------------------- sine
+def run_sine(folder):
+    parameters_path, _ = characterise(folder)
+    binary = compile_model(folder, parameters_path)
+    bits_path = os.path.join(folder, "sine_bits.txt")
+    peaks = run_model(binary, bits_path, [f"+settle={SETTLE_PERIODS}", f"+points={POINTS}",
+                                          f"+amplitude={AMPLITUDE_V}", f"+bin={SIGNAL_BIN}"])
+    figures = spectrum.spectral_figures(spectrum.read_bits(bits_path, POINTS), FS_HZ, SIGNAL_BIN, BAND_HZ)
+    for name in ("signal_dbfs", "sndr_db", "snr_db", "thd_db") + tuple(f"hd{h}_dbc" for h in range(2, 7)):
+        if figures.get(name) is None:
+            raise BenchError(f"no {name} from the spectrum")
+        print(f"{name} = {figures[name]:.3f}")
+    print(f"y1_peak = {max(peaks['y1_peak_high'], -peaks['y1_peak_low']):.4f}")
+    print(f"y2_peak = {max(peaks['y2_peak_high'], -peaks['y2_peak_low']):.4f}")
+    print(f"acd = {peaks['acd']:.4f}")
+
+
+# ---------------------------------------------------------------- transistor record
+# the record of benches/modulator_sine.sp: bin 7 of 4,096 periods after 64
+RECORD_POINTS = 4096
+RECORD_BIN = 7
+
+
+def run_record(folder):
+    """The model on the transistor sine bench's record, for the datasheet."""
+    parameters_path, _ = characterise(folder)
+    binary = compile_model(folder, parameters_path)
+    bits_path = os.path.join(folder, "sine_bits.txt")
+    run_model(binary, bits_path, [f"+settle={measure.PERIODS_SETTLE}", f"+points={RECORD_POINTS}",
+                                  f"+amplitude={AMPLITUDE_V}", f"+bin={RECORD_BIN}"])
+    figures = spectrum.spectral_figures(spectrum.read_bits(bits_path, RECORD_POINTS), FS_HZ, RECORD_BIN, BAND_HZ)
+    for name, value in figures.items():
+        if isinstance(value, float):
+            print(f"{name} = {value:.3f}")
+
+
+# ---------------------------------------------------------------- agreement
+def transistor_deck(folder, level):
+    """modulator_dc at one level, in a folder of its own."""
+    subfolder = os.path.join(folder, f"transistors_{level:+.2f}")
+    os.makedirs(subfolder, exist_ok=True)
+    return integrator.write_deck("benches/modulator_dc.sp", subfolder, "modulator_dc.sp",
+                                 {".param per=3906.25n level=0.5": f".param per=3906.25n level={level}"})
+
+
+def run_agreement(folder):
+    decks = [transistor_deck(folder, level) for level in AGREEMENT_LEVELS]
+    running = [(path, *integrator.start_deck(path)) for path in decks]
+    try:
+        parameters_path, _ = characterise(folder)
+        binary = compile_model(folder, parameters_path)
+        model_density = {}
+        for level in AGREEMENT_LEVELS:
+            bits_path = os.path.join(folder, f"dc_bits_{level:+.2f}.txt")
+            run_model(binary, bits_path, [f"+settle={measure.PERIODS_SETTLE}",
+                                          f"+points={measure.PERIODS_MEASURED}", f"+level={level}"])
+            model_density[level] = measure.triangular_density(
+                spectrum.read_bits(bits_path, measure.PERIODS_MEASURED))
+    finally:
+        logs = [integrator.finish_deck(*item) for item in running]
+    del logs
+
+    worst = 0.0
+    for level, path in zip(AGREEMENT_LEVELS, decks):
+        waves = measure.read_waves(os.path.join(os.path.dirname(path), "modulator.txt"))
+        vin, applied = measure.dc_level(waves)
+        if abs(applied - level) > 1e-3:
+            raise BenchError(f"the transistors ran at level {applied:.4f}, {level} set")
+        density = measure.triangular_density(measure.modulator_bits(waves))
+        error = abs(model_density[level] - density) * measure.VREF_V / measure.FULL_SCALE_V * 100
+        tag = f"{level:+.1f}".replace("+", "p").replace("-", "m").replace(".", "")
+        print(f"vin_{tag} = {vin:.6f}")
+        print(f"density_transistors_{tag} = {density:.6f}")
+        print(f"density_model_{tag} = {model_density[level]:.6f}")
+        print(f"error_{tag}_pct = {error:.6f}")
+        worst = max(worst, error)
+    print(f"error_pct = {worst:.6f}")
+
+
+COMMANDS = {"sine": run_sine, "agreement": run_agreement, "record": run_record}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in COMMANDS:
+        print(f"usage: bench.py {{{'|'.join(COMMANDS)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("bench.py: SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        COMMANDS[argv[1]](os.path.abspath(folder))
+    except (BenchError, integrator.CharacteriseError, blocks.BlockError,
+            measure.MeasureError, spectrum.SpectrumError) as error:
+        print(f"bench.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
