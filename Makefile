@@ -10,7 +10,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 # leaves first; integrator1 places them
 LAYOUT_CELLS := ota1 p2d_sampler integrator1_feedback integrator1
 
-.PHONY: setup build gmid layout test unit signoff crossings levels mismatch plots clean
+.PHONY: setup build gmid layout test unit signoff crossings levels mismatch plots decimator clean
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -18,7 +18,12 @@ setup:
 	command -v ngspice >/dev/null || (apt-get update && apt-get install -y ngspice)
 	command -v magic >/dev/null || (apt-get update && apt-get install -y magic)
 	command -v $(KLAYOUT) >/dev/null || (apt-get update && apt-get install -y klayout)
+	command -v iverilog >/dev/null || (apt-get update && apt-get install -y iverilog)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check numpy pytest
+	@# OpenROAD, Yosys and the flow scripts come with the kit and have no package.
+	@for tool in openroad yosys; do \
+	    command -v $$tool >/dev/null || { echo "$$tool not found; the decimator flow needs it" >&2; exit 1; }; done
+	@test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME holds no OpenROAD-flow-scripts" >&2; exit 1; }
 
 # ---------------------------------------------------------------- build
 build: gmid layout
@@ -77,6 +82,14 @@ mismatch: layout
 	    -j $(JOBS) --out build/signoff/mismatch
 	$(SIGNOFF) sim signoff/modulator.toml mismatch_draws --corner tt --samples 3 -j $(JOBS) \
 	    --out build/signoff/mismatch_draws
+
+# ---------------------------------------------------------------- decimator
+# the testbench and the flow, as signoff runs them
+SD2_MODEL ?= model/sd2_model.sv
+
+decimator:
+	SD2_MODEL=$(SD2_MODEL) bash tb/decimator_bench.sh
+	bash flow/run_flow.sh
 
 # ---------------------------------------------------------------- datasheet plots
 # needs matplotlib and a finished sign-off run
