@@ -10,7 +10,7 @@ MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/s
 # leaves first; integrator1 places them
 LAYOUT_CELLS := ota1 p2d_sampler integrator1_feedback integrator1
 
-.PHONY: setup build gmid layout test unit signoff crossings levels mismatch plots decimator clean
+.PHONY: setup build gmid layout test unit signoff crossings levels mismatch sine plots decimator clean
 
 # ---------------------------------------------------------------- set-up
 setup:
@@ -76,6 +76,12 @@ LEVELS := -0.6,-0.5,-0.4,-0.25,-0.15,-0.05,0.05,0.15,0.25,0.35,0.45,0.5,0.6
 levels: layout
 	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt --at level=$(LEVELS) -j $(JOBS) \
 	    --out build/signoff/levels
+
+# the transistor modulator and the model on one coherent sine record at tt;
+# the transistor run takes about four CPU hours
+sine: layout
+	$(SIGNOFF) sim signoff/modulator.toml modulator_sine --corner tt --out build/signoff/sine
+	$(SIGNOFF) sim signoff/modulator.toml model_record --corner tt --out build/signoff/record
 
 mismatch: layout
 	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt --at level=0.5 --samples 10 \

@@ -120,14 +120,20 @@ EDGE_S = 5e-9
 MARGIN_S = 10e-9
 LEVELS = (-0.4, -0.2, 0.0, 0.2, 0.4)
 FIRST_PERIOD = 4
-POLE_PERIODS = 12
+POLE_PERIODS = 8
+RELEASE = 0.45                # of a period, reset release after its start
 
 
 class Schedule:
-    """Packets: at period P, reset from P - 1/4 to P + 1/4, vin at its level
+    """Packets: at period P, reset from P - 1/4 to P + 0.45, vin at its level
     from P - 1/4, the bit set for A's packet in phase 2 of P and B's in
     phase 1 of P + 1. out1 is read at the ends of phase 1 of P (y1 = 0),
     phase 2 of P (after A) and phase 1 of P + 1 (after B).
+
+    Reset is held until late in phase 1 because B's packet of that phase,
+    left from the last setting, is dumped through the reset switch. At ss
+    the OTA had not finished it a quarter into the phase, and the rest
+    reached Ci1 as 7 mV of y1 after the release.
 
     Pole: reset at P, one preset bit, then alternating bits from 1, with
     out1 read at the end of every phase 1 from P + 1 on."""
@@ -148,7 +154,7 @@ class Schedule:
     def resets(self):
         starts = [period for period, _, _ in self.packets] + [period for period, _ in self.poles]
         return [(max(0.0, (period - 0.25) * PERIOD_S) if period != FIRST_PERIOD else 0.0,
-                 (period + 0.25) * PERIOD_S) for period in starts]
+                 (period + RELEASE) * PERIOD_S) for period in starts]
 
     def bits(self):
         """(time, bit) changes of the decision, 20 ns after phase 1 falls."""
@@ -228,10 +234,15 @@ def fit_packets(rows, levels=len(LEVELS)):
         if len(chosen) != levels:
             raise CharacteriseError(f"{len(chosen)} packet rows for bit {bit}, {levels} expected")
         x = np.array([row[1] for row in chosen])
+        expected = GAIN_A * (x - VREF_V * (1 if bit else -1))
+        # At ss, part of B's packet shows up at the end of A's phase (up to
+        # 7 mV at |x| = 0.4 and bit 0); the period's sum stays within 1 mV.
+        total = np.array([row[2] + row[3] for row in chosen])
+        if np.max(np.abs(total - 2 * expected)) > 0.05 * GAIN_A * VREF_V:
+            raise CharacteriseError(f"bit {bit}: a period's packets far from 2 a (x -/+ Vref)")
         for half, index in (("a", 2), ("b", 3)):
             steps = np.array([row[index] for row in chosen])
-            expected = GAIN_A * (x - VREF_V * (1 if bit else -1))
-            if np.max(np.abs(steps - expected)) > 0.1 * GAIN_A * VREF_V:
+            if np.max(np.abs(steps - expected)) > 0.25 * GAIN_A * VREF_V:
                 raise CharacteriseError(f"half {half}, bit {bit}: packets far from a (x -/+ Vref)")
             coefficients = np.polyfit(x, steps, 3)[::-1]
             for order, value in enumerate(coefficients):
@@ -253,22 +264,23 @@ def pole_error(waves, schedule):
 
 # ---------------------------------------------------------------- settling
 def settling_residue(fast, slow):
-    """s1 and s3 of residue(J) = s1 J + s3 J^3, from the extra error that
-    each transfer leaves, against J, the jump of y1 across the reversal.
+    """s1 and s3 of residue(J) = s1 J + s3 J^3, the error of y1 at the end of
+    a transfer against J, the sum of y1 before and after it (the jump of out1
+    across the reversal).
 
     The first value of each run is out1 just after reset (y1 = 0); after it
-    the transfers alternate B (out1 - c = -y1) and A (+y1)."""
+    the transfers alternate B (out1 - c = -y1) and A (+y1). The error does
+    not build up from transfer to transfer, so it is fitted as it stands."""
     count = min(len(fast), len(slow))
     if count < 5:
         raise CharacteriseError("too few transfers for the settling residue")
     sign = np.array([-1.0 if index % 2 == 0 else 1.0 for index in range(count)])
     y_fast = sign * (fast[:count] - fast[0])
     y_slow = sign * (slow[:count] - slow[0])
-    error = y_fast - y_slow
+    error = (y_fast - y_slow)[1:]
     jump = y_slow[1:] + y_slow[:-1]
-    extra = -(error[1:] - error[:-1])
     design = np.column_stack([jump, jump ** 3])
-    (linear, cubic), *_ = np.linalg.lstsq(design, extra, rcond=None)
+    (linear, cubic), *_ = np.linalg.lstsq(design, error, rcond=None)
     return float(linear), float(cubic)
 
 

@@ -25,8 +25,8 @@ module sd2_model #(
     real step_terms[0:1][0:1][0:3];
 
     real pole_error       = 0.0;     // loss of y1 per period
-    real settle_linear    = 0.0;     // residue of an out1 jump, fraction
-    real settle_cubic     = 0.0;     // residue growth with the jump, 1/V^2
+    real settle_linear    = 0.0;     // y1 error at a transfer's end per V of jump
+    real settle_cubic     = 0.0;     // its growth with the jump, 1/V^3
     real packet_noise_uv  = 0.0;     // input-referred, rms per packet
 
     real c_coeff          = 0.5;
@@ -43,7 +43,7 @@ module sd2_model #(
     real ota2_out_low     = -0.6;
 
     // ------------------------------------------------------------ state
-    real  y1, y2, y1_sampled;
+    real  y1, y2, y1_sampled, y1_before;
     real  xa, xb;
     logic bit_previous;
     int   seed_state;
@@ -166,13 +166,10 @@ module sd2_model #(
         return $sqrt(-2.0 * $ln(u1)) * $cos(6.283185307179586 * u2);
     endfunction
 
-    // One transfer into Ci1. out1 - vcm is orientation * y1 after it, and
-    // the reversal makes out1 jump by the old and new y1 together; the step
-    // terms hold the residue of the step alone, measured from reset.
+    // One transfer into Ci1; out1 - vcm is orientation * y1 after it.
     function automatic real transfer(input real y, input real step, input real gain, input real orientation);
         real y_next, level;
         y_next = y + step + gain * packet_noise_uv * 1e-6 * gaussian();
-        y_next = y_next - (residue(2.0 * y + step) - residue(step));
         level  = orientation * y_next;
         y_next = y_next - ota1_load_ratio * y_next
                  * (inverse_gain(1, level) - inverse_gain(1, 0.0));
@@ -195,7 +192,7 @@ module sd2_model #(
         end else begin
             xb = vin;
             y1 = y1 * (1.0 - pole_error);
-            y1 = transfer(y1, step(HALF_B, bit_previous, xb), step_terms[HALF_B][1][1], 1.0);
+            y1 = transfer(y1, step(HALF_B, bit_previous, xb), step_terms[HALF_B][1][1], -1.0);
 
             y2 = y2 + c_coeff * y1_sampled
                  - d_coeff * vref * (bit_previous ? 1.0 : -1.0);
@@ -216,8 +213,12 @@ module sd2_model #(
             decision = (y2 - comparator_offset_mv * 1e-3) > 0.0;
             bit_out <= decision;
             bit_previous = decision;
-            y1 = transfer(y1, step(HALF_A, decision, xa), step_terms[HALF_A][1][1], -1.0);
-            y1_sampled = y1;
+            // The reversal makes out1 jump by the old and the new y1 together.
+            // The settling residue does not build up in Ci1's charge, so only
+            // the second integrator, which samples out1 now, sees it.
+            y1_before = y1;
+            y1 = transfer(y1, step(HALF_A, decision, xa), step_terms[HALF_A][1][1], 1.0);
+            y1_sampled = y1 + residue(y1 + y1_before);
             if (y1 > y1_peak_high) y1_peak_high = y1;
             if (y1 < y1_peak_low) y1_peak_low = y1;
         end

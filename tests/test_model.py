@@ -81,21 +81,18 @@ def test_packet_rows_read_a_then_b_with_their_orientations():
 
 # ---------------------------------------------------------------- settling
 def test_settling_residue_recovers_both_terms():
-    linear, cubic = 2e-4, 5e-3
-    packets = [0.1, 0.1, 0.12, -0.08, 0.11, 0.09, -0.1, 0.1]
-    y_slow, y_fast = [0.0], [0.0]
-    for packet in packets:
-        jump = 2 * y_slow[-1] + packet
-        y_slow.append(y_slow[-1] + packet)
-        y_fast.append(y_fast[-1] + packet - (linear * jump + cubic * jump ** 3))
+    linear, cubic = -2e-4, 5e-3
+    packets = [-0.1, -0.09, 0.02, 0.03, 0.05, -0.2, 0.1, 0.1]
+    y_slow = np.concatenate([[0.0], np.cumsum(packets)])
+    jump = y_slow[1:] + y_slow[:-1]
+    y_fast = y_slow.copy()
+    y_fast[1:] += linear * jump + cubic * jump ** 3
     sign = np.array([-1.0 if index % 2 == 0 else 1.0 for index in range(len(y_slow))])
-    slow = 0.9 + sign * np.array(y_slow)
-    fast = 0.9 + sign * np.array(y_fast)
-    fitted = integrator.settling_residue(fast, slow)
-    assert fitted[0] == pytest.approx(linear, rel=0.05)
-    assert fitted[1] == pytest.approx(cubic, rel=0.05)
+    fitted = integrator.settling_residue(0.9 + sign * y_fast, 0.9 + sign * y_slow)
+    assert fitted[0] == pytest.approx(linear, rel=1e-6)
+    assert fitted[1] == pytest.approx(cubic, rel=1e-6)
     with pytest.raises(integrator.CharacteriseError):
-        integrator.settling_residue(fast[:3], slow[:3])
+        integrator.settling_residue(y_fast[:3], y_slow[:3])
 
 
 # ---------------------------------------------------------------- figures and sources

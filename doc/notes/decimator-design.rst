@@ -136,9 +136,11 @@ PLACE_DENSITY       0.60
 HOLD_SLACK_MARGIN   0.1 ns
 ==================  ========================================================
 
-The library corners are the nearest ones outside the block's range of
-1.62 V at 85 C and 1.98 V at -20 C. The derate is set in the SDC, so the
-flow repairs with it.
+The slow library (1.60 V, 100 C) lies beyond the slow end of the block's
+range (1.62 V, 85 C). The fast library is the fastest that the kit ships
+for sky130hd (1.95 V, -40 C), 30 mV below the top of the supply range and
+20 C colder than its cold end. The derate is set in the SDC, so the flow
+repairs with it.
 
 After the flow, OpenSTA times the final database with its extracted
 parasitics at each corner on its own, with the derate set again. The figure
@@ -152,9 +154,8 @@ fails when the flow fails or a database, a report or a figure is missing.
 =========
 
 The testbench figures below come from ``signoff sim signoff/modulator.toml
-decimator_bench --corner tt``. The model file was not yet in the tree, so
-SD2_MODEL named a stand-in with the same ports, an ideal second-order loop
-with the coefficients a = 1/7, c = 0.5 and d = 2/7.
+decimator_bench --corner tt`` with model/sd2_model.sv and its ideal
+parameters.
 
 =====  ========  ===============  =================
 words  failures  unknown_outputs  integrator3_wraps

@@ -40,6 +40,7 @@ xint2     out1 vcm vrefp vrefn out2
 +         p1 p1b p1d p1db p2 p2b p2d p2db br1 br1b br0 br0b
 +         rst ibias2 vdd 0  integrator2
 
+.options reltol=1e-5
 .save v(out1) v(clk) v(rst) v(vdd) v(vin_source) v(vcm_source)
 
 * ---------------------------------------------------------------- sources
