@@ -120,7 +120,12 @@ the drawn one. The comparator and
 phase generator currents are from signoff sim runs of comparator_decision and
 phase_timing at tt on 2026-12-23 (schematic).
 
-5 Bench figures
+5 Performance
+=============
+
+*PERFORMANCE*
+
+6 Bench figures
 ===============
 
 Every bench drives the circuit through real source impedances (vin 1 kOhm,
@@ -184,8 +189,156 @@ noise_ratio            64 kHz to 10 GHz, referred to the input through
                        periodic noise analysis)
 =====================  =====================================================
 
-7 Layout
-========
+7 Model
+=======
+
+The real-number model (model/sd2_model.sv) follows the circuit's order of
+events. At the rise of clk, B's packet with the previous bit is added to y1,
+integrator 2 adds c y1 - d v Vref with y1 as it was sampled at the end of
+phase 2, and A samples vin. At the fall of clk the comparator decides the
+sign of y2 less its offset, and A's packet with the new bit is added to y1,
+which integrator 2 then samples. Each packet is a cubic in x = vin - vcm,
+measured on the transistors for each half and each bit, so the gain, offset
+and even- and odd-order terms that P2D leaves are those of the circuit. The
+model adds the effects listed below.
+
+=========================  =================================================
+Effect                     Form in the model
+=========================  =================================================
+packet of A and of B       c0 + c1 x + c2 x^2 + c3 x^3 for each bit
+pole of the first          y1 loses pole_error of itself per period
+integrator
+OTA gain against level     y1 loses (Cs + Cvg)/Ci1 (1/A(out) - 1/A(0)) of
+                           itself per transfer, y2 loses (Cin2 + Cd +
+                           Cvg2)/Ci2 / A(out) per period, A from a table
+                           over out - vcm = -0.40 to +0.40 V
+output limits              y1 and y2 held within the OTA's overdriven
+                           output range
+settling residue           integrator 2 samples y1 + s1 J + s3 J^3, where J
+                           is the jump of out1 across the reversal (y1
+                           before and after A's transfer)
+comparator offset          the bit is 1 when y2 exceeds the offset
+noise                      each packet adds a Gaussian draw of
+                           packet_noise_uv, referred to the input, from a
+                           seeded stream
+=========================  =================================================
+
+The command bench model/bench.py characterises the blocks at the run's
+corner and mismatch sample through the header and netlist that signoff
+supplies, writes the parameter file and runs the model in Icarus. The
+simulations are listed below.
+
+=========================  ================================  ===============
+Parameters                 Simulation                        Netlist
+=========================  ================================  ===============
+packets, pole_error        integrator1 from short resets at  extracted
+                           five levels and both bits, then
+                           two pole trajectories of 8
+                           periods (reltol 1e-5)
+settle_linear,             integrator1_settling, real and    extracted
+settle_cubic               eight-fold period
+packet_noise_uv            integrator1_noise (.noise, an     extracted
+                           estimate)
+ota1_gain_db_00 to 16,     ota1 in its transfer-phase load,  extracted
+ota1_out_high, low         17 levels, and overdriven
+ota2_gain_db_00 to 16,     as ota1                           schematic
+ota2_out_high, low
+comparator_offset_mv       bisection of the decision with    schematic
+                           inp driven through integrator 2
+c_coeff, d_coeff,          the drawn capacitor units         --
+load ratios
+=========================  ================================  ===============
+
+The reset of each packet run is held until 0.45 of the way into phase 1.
+B's packet of that phase is dumped through the reset switch, and at ss the
+OTA had not finished it a quarter into the phase, which put 7 mV of y1 into
+the next reading (note 'Model: packets read after an early reset release').
+
+model_sine runs the model on a -6 dBFS sine on bin 41 of 65,536 periods
+(160.156 Hz) after 1,024 periods of settling, and computes the figures with
+model/spectrum.py (Hann window, signal and harmonic windows of +/-3 bins,
+DC bins 0 to 3 left out, noise up to 1 kHz). model_agreement runs the
+transistor modulator (modulator_dc) and the model at vin = vcm - 0.2 V, vcm
+and vcm + 0.2 V, each over 64 settling and 512 measured periods, and gives
+the worst difference of the triangular-weighted densities in percent of the
+0.8 V full scale.
+
+8 DC transfer and mismatch
+==========================
+
+modulator_dc was run at tt at the four levels of function_typical, at
+level 0.5 and at eight levels between them (make levels, signoff sim of
+2026-12-23 on the extracted first integrator, trtol = 1). The signed
+density errors are listed below, with the settled extremes of out1 and
+out2 over the 512 measured periods.
+
+=======  =======  ==========  ==========  ====  ==============  ==============
+Level    vin (V)  Density     Error (%)   Lost  out1 (V)        out2 (V)
+=======  =======  ==========  ==========  ====  ==============  ==============
+-0.60    0.660    -0.604086   -0.204      0     0.639 - 1.183   0.682 - 0.998
+-0.50    0.700    -0.503526   -0.176      0     0.660 - 1.168   0.700 - 1.012
+-0.40    0.740    -0.402937   -0.147      0     0.693 - 1.141   0.714 - 1.023
+-0.25    0.800    -0.251946   -0.097      0     0.725 - 1.118   0.718 - 1.044
+-0.15    0.840    -0.151386   -0.069      0     0.750 - 1.099   0.722 - 1.047
+-0.05    0.880    -0.050766   -0.038      0     0.751 - 1.077   0.731 - 1.059
++0.05    0.920    +0.049854   -0.007      0     0.723 - 1.053   0.740 - 1.074
++0.15    0.960    +0.150474   +0.024      0     0.712 - 1.040   0.754 - 1.077
++0.25    1.000    +0.251034   +0.052      0     0.679 - 1.078   0.766 - 1.085
++0.35    1.040    +0.351654   +0.083      0     0.664 - 1.098   0.772 - 1.088
++0.45    1.080    +0.452274   +0.114      0     0.645 - 1.123   0.792 - 1.100
++0.50    1.100    +0.502614   +0.131      0     0.627 - 1.144   0.786 - 1.112
++0.60    1.140    +0.603204   +0.160      0     0.611 - 1.166   0.802 - 1.133
+=======  =======  ==========  ==========  ====  ==============  ==============
+
+The error is a straight line in the level, a gain of 1.0060 and an offset of
+-0.02% of full scale (0.18 mV at the input), with no step or scatter between
+neighbouring levels. The gain follows from the packets. The model's
+characterisation at tt gives a signal gain of 0.2866 per period and a
+reference gain of 0.2848, whose ratio is 1.0063. No period lost its packet
+(lost_packets = 0 at every level), where the first comparator lost 13 to 27
+periods in each run (design review F3).
+
+*MISMATCH*
+
+9 Decimator
+===========
+
+The decimator (rtl/sinc3_decimator.sv) is a Hogenauer sinc3 filter that
+turns the bitstream into 22-bit words at 2 kS/s. Three 22-bit integrators
+run at 256 kHz and three combs once per word, and every sum wraps modulo
+2^22, which returns the sinc3 sum exactly because it lies between 0 and
+2^21. The bit is taken as 0 or 1, so a DC input x gives the word
+2^20 (1 + x / 0.4 V). The ports are listed below.
+
+==========  =========  ====================================================
+Port        Direction  Function
+==========  =========  ====================================================
+clk         input      256 kHz, the modulator's clock
+rst_n       input      synchronous reset, active low
+bit         input      modulator bit, sampled on the rising edge of clk
+data[21:0]  output     sinc3 sum of 382 bits, unsigned, 2^20 at mid-scale
+valid       output     high for one clock period when a new word is in data
+==========  =========  ====================================================
+
+The modulator changes bit after the fall of clk and the decimator samples
+it on the rise. A word issued at rising edge n holds the bits up to edge
+n - 3. The first word follows the 128th rising edge after reset, and the
+first three words are partial sums. The decimator's own note ('Decimator:
+sinc3 decimator and its flow') gives the registers and the testbench
+segments.
+
+The testbench (tb/) feeds the decimator from the real-number model with
+ideal parameters, on a -6 dBFS sine, three DC levels, constant ones and
+zeros and random bits, and compares every word with a direct sinc3 sum
+that it computes itself. Reset falls in the middle of words with the bit
+unknown, and any X or Z on data or valid after the first release counts as
+an unknown output. The flow script (flow/) runs the kit's stock
+OpenROAD-flow-scripts on sky130hd to a routed layout, with the slow
+(1.60 V, 100 C) and fast (1.95 V, -40 C) libraries and a 5% derate, and
+times the final database at each corner on its own.
+
+10 Layout
+=========
 
 The first integrator is drawn by layout/ with Magic and the kit's device
 generators, and CI builds its GDS (make layout). It holds four cells. ota1,
@@ -225,8 +378,8 @@ that make layout builds.
 
 .. image:: plots/integrator1_layout.png
 
-8 Corners and crossings
-=======================
+11 Corners and crossings
+========================
 
 Each block's shortest bench was run once outside CI at the crossings that
 the supply and temperature ranges allow, with the real bias cell, on the
@@ -268,8 +421,8 @@ it stays within 0.01% at the three crossings, while low capacitors give
 compensation pair but not the extracted wiring that it cancels.
 
 
-9 Noise
-=======
+12 Noise
+========
 
 The noise of the first integrator's transfer phase is estimated with
 integrator1_noise on the extracted integrator1 (signoff sim runs of
@@ -298,7 +451,7 @@ The bias cell's res_xhigh_po shows noise only in its two head resistors
 resistor, which ngspice's .noise treats as silent, so the figures above do
 not hold the body's noise.
 
-10 Plots
+13 Plots
 ========
 
 The plots below were drawn by tools/plot_datasheet.py from the waveforms of

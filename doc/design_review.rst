@@ -35,13 +35,16 @@ severity, the fix taken and the bench or run that covers it here.
      - a = 1/7 (Ci1 = 14 pF), c = 0.5, d = 2/7. ota1 holds 60 dB over
        vcm +/- 0.35 V and ota2 over vcm +/- 0.3 V.
      - ota1_ac and ota2_ac print the worst gain over those output levels;
-       modulator_dc prints the extremes of out1 and out2. The model's peaks
-       wait for the model.
+       modulator_dc prints the extremes of out1 and out2. model_sine prints
+       the peaks of y1 over both halves and of y2, and the model takes the
+       OTA gain against output level from 17 levels of each OTA.
    * - R3
      - The SNDR budget left out the harmonics and fell to 77.8 dB.
      - serious
      - In-band harmonics together at most -90 dBc at ss; budget 82 dB.
-     - The model's sine bench; not built yet (pending).
+     - model_sine at ss prints SNDR, SNR, THD and HD2 to HD6 (row sndr), and
+       the packet characterisation gives the model each half's second- and
+       third-order terms for each bit (row hd2, 10 mismatch samples).
    * - R4
      - A 20 ns non-overlap from standard cells needs about 56 delay cells and
        makes the transistor run too slow.
@@ -54,7 +57,9 @@ severity, the fix taken and the bench or run that covers it here.
      - A 160 Hz tone is off-bin in a 65,536-point record and leaks.
      - serious
      - The tone sits on bin 41 (160.156 Hz).
-     - Tests of the FFT code; not built yet (pending).
+     - tests/test_spectrum.py: an on-bin tone with known noise reads its
+       SNDR within 0.5 dB, and a tone on bin 40.96 is refused; model_sine
+       runs on bin 41.
    * - R6
      - P2D does not cancel switch charge injection.
      - minor
@@ -65,13 +70,16 @@ severity, the fix taken and the bench or run that covers it here.
      - Agreement levels of +/-0.5 of full scale put vin on the references.
      - minor
      - A DC level is a fraction of the 0.4 V reference.
-     - modulator_dc prints the vin it applied.
+     - modulator_dc prints the vin it applied; model_agreement runs the
+       model and the transistors at vin = vcm - 0.2 V, vcm and vcm + 0.2 V
+       and prints each vin (row model_agreement, every corner).
    * - R8
      - The loop rule was stated as c/d = 0.25.
      - minor
      - The rule is a c/d = 0.25, held by the capacitor ratios 2/14, 0.7/1.4
        and 0.4/1.4.
-     - The model's print of a c/d; not built yet (pending).
+     - model_sine prints a c/d from the characterised packet gain and the
+       capacitor ratios of integrator 2 (0.251 at tt and ss).
    * - C1
      - Wires between the drawn leaves of the first integrator (vg, out1,
        phases) belong to no sign-off cell, so DRC, LVS and extraction miss
