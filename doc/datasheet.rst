@@ -115,15 +115,74 @@ phase_generator         28 standard cells                    0.36 uA
 
 The OTA currents include their 1.0 uA and 0.5 uA references. The ota1, ota2
 and bias figures are from ota1_ac, ota2_ac and bias_startup at tt in the CI
-run of the previous landing (schematic), whose ota1 has the same sizes as
-the drawn one. The comparator and
+run of section 5 (ota1 extracted, the others schematic). The comparator and
 phase generator currents are from signoff sim runs of comparator_decision and
 phase_timing at tt on 2026-12-23 (schematic).
 
 5 Performance
 =============
 
-*PERFORMANCE*
+Every row of the specification and of the project is listed below with its
+worst figure over its corners, levels and samples. The figures come from
+one run of the CI script in a clean clone of commit c36e3e3 on 2026-12-23
+(the CI run below), in which both configurations ended SIGNOFF PASS. The
+source says whether the figure comes from the extracted first integrator
+(with the other blocks as schematics), from schematics alone, from the
+model, or from logic. signoff's own table marks every row of a
+configuration of kind models as simulated on the schematic, because the
+drawn cells are extracted by their layout keys.
+
+=======================  ============  ==================  ===================
+Row                      Limit         Worst (where)       Source
+=======================  ============  ==================  ===================
+analog_power             <= 36 uW      24.71 uW (tt, 0.5)  extracted core
+function_typical         <= 0.5%       0.204% (tt, -0.6)   extracted core
+function_corners         <= 0.5%       0.237% (ff, 0.5)    extracted core
+ota1_gain                >= 60 dB      68.45 dB (ff)       extracted ota1
+ota1_phase_margin        >= 60 deg     86.9 deg (ff)       extracted ota1
+settling                 <= 0.1%       0.084% (ss)         extracted core
+settling, core alone     <= 0.1%       0.041% (ss)         extracted core
+offset                   <= 1 mV       0.349 mV (ff, s24)  extracted core,
+                                                           30 samples
+ota2_phase_margin        >= 45 deg     83.9 deg (ff)       schematic
+bias_startup             <= 100 us     4.63 us (ss, 1 us)  schematic
+sndr                     >= 80 dB      82.9 dB (ss)        model
+sndr_stretch             >= 86 dB      82.9 dB (ss)        model, missed,
+                                                           gates nothing
+hd2                      <= -70 dBc    -94.6 dBc (tt, s8)  model, 10 samples
+model_agreement          <= 1%         0.035% (ss)         model and
+                                                           extracted core
+decimator_bench          0 failures    0 (272 words)       logic
+decimator_reset          0 unknown     0                   logic
+decimator_routing        0             0                   flow
+decimator_setup          >= 0 ns       1844.7 ns           flow
+decimator_hold           >= 0 ns       0.209 ns            flow
+integrator1_pole         <= 0.3%       0.195% (ff)         extracted core
+comparator_ready         <= 50 ns      5.60 ns (ss)        schematic
+lost_packets (both)      0             0                   extracted core
+phase_gap                >= 0.5 ns     0.689 ns (ff)       schematic
+=======================  ============  ==================  ===================
+
+The model figures at each corner of the same run are listed below. SNDR at
+tt is the nominal figure of the hd2 samples' range.
+
+===================  ==============  ==============  ==============
+Figure               tt (10 samples) ss              ff
+===================  ==============  ==============  ==============
+sndr_db              81.5 to 82.7    82.9            --
+hd2_dbc              -99.4 to -94.6  -94.9           --
+y1 peak (V)          0.273 to 0.276  0.273           --
+y2 peak (V)          0.217 to 0.264  0.219           --
+a c / d              0.251           0.251           --
+agreement (%)        0.005           0.035           0.023
+===================  ==============  ==============  ==============
+
+The five planted faults were caught: a Ci1 unit flipped in the layout and
+ota1's cascode bias swapped (LVS of integrator1), the comparator's ready
+gate swapped (comparator_ready), ota2's output cascode with its gate on the
+output (sndr: 61.0 dB at ss in a signoff sim of the patched copy) and a
+comb of the decimator without its own delay (decimator_bench: 252 failures).
+The planted SNDR fault drops ota2's gain to 6 to 30 dB.
 
 6 Bench figures
 ===============
@@ -298,7 +357,45 @@ reference gain of 0.2848, whose ratio is 1.0063. No period lost its packet
 (lost_packets = 0 at every level), where the first comparator lost 13 to 27
 periods in each run (design review F3).
 
-*MISMATCH*
+modulator_dc was also run at tt, level 0.5, with ten mismatch samples (make
+mismatch, signoff sim of 2026-12-23, seeds 1 to 10). Every sample is listed
+below with the nominal run.
+
+=======  ==========  ====  ==============  ==========
+Sample   Error (%)   Lost  out1 (V)        Power (uW)
+=======  ==========  ====  ==============  ==========
+none     0.131       0     0.627 - 1.144   24.71
+1        0.128       0     0.618 - 1.142   27.59
+2        0.128       0     0.627 - 1.148   30.05
+3        0.132       0     0.613 - 1.152   27.84
+4        0.126       0     0.611 - 1.154   23.06
+5        0.128       0     0.617 - 1.149   25.78
+6        0.126       0     0.617 - 1.151   27.86
+7        0.126       0     0.612 - 1.148   25.42
+8        0.131       0     0.624 - 1.144   26.07
+9        0.131       0     0.613 - 1.159   26.10
+10       0.137       0     0.635 - 1.151   24.89
+=======  ==========  ====  ==============  ==========
+
+The worst error is 0.137% (sample 10), against 0.5% for the function rows,
+and it moves by at most 0.006% from the nominal run, so the error is the
+gain of the packets and not the mismatch. The power moves with the bias
+cell's mirrors, up to 30.05 uW against the 36 uW of the specification. The
+same make target printed CsA, CsB and the input-pair thresholds of three
+samples from benches/mismatch_draws.sp, and every unit and finger drew its
+own value.
+
+The comparator's offset is larger than the plan allows. Without mismatch it
+is +5.3 to +6.4 mV (kickback onto out2), and in the ten mismatch samples of
+the hd2 row at tt it ranged from -45.9 to +35.1 mV (sigma 26 mV, the
+model's characterisation in the CI run of section 5), against the 10 mV
+that the architecture calls harmless. The input pair is
+the smallest that the kit allows, chosen for decision time. Both
+integrators shape the offset, and no row moved with it: the ten samples
+above, the model rows with each sample's offset (section 5), and the
+offset row of the first integrator. A sample's model parameters come from
+decks whose devices draw in another order than in modulator_dc, so they are
+an equal draw of the same statistics, not the same devices.
 
 9 Decimator
 ===========
@@ -443,8 +540,9 @@ The architecture budgets ota1's noise at most equal to kT/C. The input pair
 and the switches alone give about that much, and ota1's folding sinks most
 of the rest. A quieter ota1 halved the ratio but left the drawn core
 slew-limited at ss, and was withdrawn (note 'ota1: sampled noise of the
-first integrator's OTA'). The budget is open in signoff/pending until the
-model shows what the SNDR row needs.
+first integrator's OTA'). The model takes the figures above as the noise of
+each packet, and with them the SNDR row is met at ss (section 5), so the
+budget is not needed to meet the specification and ota1 is kept.
 
 The bias cell's res_xhigh_po shows noise only in its two head resistors
 (about 0.027 uV across Ci1 at tt). The kit models its body as a behavioural
@@ -454,14 +552,19 @@ not hold the body's noise.
 13 Plots
 ========
 
-The plots below were drawn by tools/plot_datasheet.py from the waveforms of
-the sign-off run of 2026-12-23 (schematic). The first shows out1, out2 and
-the bit over eight periods at tt and level 0.5; out1 alternates between
-vcm + y1 and vcm - y1 as Ci1 is reversed.
+The plots below were drawn by tools/plot_datasheet.py (make plots). The
+first shows out1, out2 and the bit over eight periods of modulator_dc at
+tt, level 0.5, from the make levels run; out1 alternates between vcm + y1
+and vcm - y1 as Ci1 is reversed.
 
 .. image:: plots/modulator_waveforms.png
 
-The second shows the bitstream density error of the four levels of
-function_typical and of level 0.5, against the 0.5% limit.
+The second is the DC transfer of the transistor modulator, the signed
+density error at the thirteen levels of section 8.
 
 .. image:: plots/density_error.png
+
+The third is the model's spectrum at ss from the sndr row of the CI run of
+section 5.
+
+.. image:: plots/model_spectrum_ss.png

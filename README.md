@@ -15,15 +15,17 @@ The modulator is built as hand-written SPICE subcircuits, one block a file,
 and simulated on transistors in ngspice. The first integrator is drawn with
 Magic and the kit's device generators (layout/), passes DRC and LVS, and
 every figure of it and of the whole modulator comes from its extracted
-netlist. The sinc3 decimator and the real-number model are not built yet
-(section 4).
+netlist. A real-number SystemVerilog model of the modulator takes its
+parameters from block simulations at each corner and mismatch sample and
+carries the spectral rows, and a sinc3 decimator in SystemVerilog divides
+the bitstream by 128 to 22-bit words at 2 kS/s.
 
 ## 1 Block diagram
 
 ```
              vrefp vrefn vcm                          vrefp vrefn
                 |    |    |                              |    |
- vin --> p2d_sampler --vg--> ota1 --out1--> integrator2_network --vg2--> ota2 --out2--> comparator --> bit
+ vin --> p2d_sampler --vg--> ota1 --out1--> integrator2_network --vg2--> ota2 --out2--> comparator --> bit --> sinc3_decimator --> data[21:0], valid
          (CsA, CsB 2 pF)  integrator1_feedback           (Ci2 1.4 pF)                 (StrongARM,
                           (Ci1 14 pF reversed,                                         SR latch, ready)
                            Cc pair, reset)
@@ -51,11 +53,13 @@ netlist stands in every bench. The top cell has the ports below.
 ## 2 Results
 
 The figures below come from one run of `bash .ci/run` in a clean clone of
-commit b271cb0 on 2026-12-23, with an empty HOME. The first integrator and
-ota1 are simulated from their extracted layout, every other block from its
-schematic (signoff's table says "on the schematic" for every row of this
-configuration of kind models). The worst value over the row's corners,
-levels and samples is given.
+commit c36e3e3 on 2026-12-23, with an empty HOME, in which
+signoff/integrator1.toml and signoff/modulator.toml both ended SIGNOFF PASS
+and signoff/pending was empty. The first integrator and ota1 are simulated
+from their extracted layout and every other block from its schematic
+(signoff's table says "on the schematic" for every row of a configuration
+of kind models). The worst value over the row's corners, levels and samples
+is given.
 
 | Row | Limit | Worst (where) | Source | Status |
 |---|---|---|---|---|
@@ -69,61 +73,90 @@ levels and samples is given.
 | offset | at most 1 mV | 0.349 mV (ff, sample 24) | extracted core, 30 samples | met |
 | ota2_phase_margin | at least 45 deg | 83.9 deg (ff) | schematic | met |
 | bias_startup | at most 100 us | 4.63 us (ss, 1 us ramp) | schematic | met |
+| sndr | at least 80 dB | 82.9 dB (ss) | model, ss parameters | met |
+| sndr_stretch | at least 86 dB | 82.9 dB (ss) | model, ss parameters | missed (stretch, gates nothing) |
+| hd2 | at most -70 dBc | -94.6 dBc (tt, sample 8) | model, 10 mismatch samples | met |
+| model_agreement | at most 1% | 0.035% (ss) | model against extracted core | met |
+| decimator_bench | 0 failures | 0 of 272 words | logic, Icarus | met |
+| decimator_reset | 0 unknown outputs | 0 | logic, Icarus | met |
+| decimator_routing | 0 violations | 0 | OpenROAD flow, sky130hd | met |
+| decimator_setup | at least 0 ns | 1844.7 ns | flow, slow and fast, 5% derate | met |
+| decimator_hold | at least 0 ns | 0.209 ns | flow, slow and fast, 5% derate | met |
 | integrator1_pole (own row) | at most 0.3% | 0.195% (ff) | extracted core | met |
 | comparator_ready (own row) | at most 50 ns | 5.60 ns (ss) | schematic | met |
 | lost_packets, both rows (own) | 0 | 0 (every corner and level) | extracted core | met |
 | phase_gap (own row) | at least 0.5 ns | 0.689 ns (ff) | schematic | met |
-| sndr, sndr_stretch, hd2, model_agreement | | | model | pending: model not built |
-| decimator rows | | | logic | pending: decimator not built |
 
-signoff/integrator1.toml ended SIGNOFF PASS (DRC and LVS of the four drawn
-cells, the settling row of the drawn core alone, two planted faults caught)
-and signoff/modulator.toml SIGNOFF OPEN, with only the model and decimator
-rows open. The corner crossings, the noise estimate and the layout are in
-the datasheet.
+The five planted faults were caught: two in the drawn core by LVS, the
+comparator's ready gate by comparator_ready, ota2's output cascode by the
+model's SNDR at ss, and a missing comb delay by decimator_bench. The model,
+the decimator, the DC transfer at thirteen levels, the mismatch runs and
+the corner crossings are in the datasheet.
 
 ## 3 Use
 
 The project needs `signoff`, the sign-off command installed on this machine
 (`signoff help`); only its last line SIGNOFF PASS means signed off. It also
-needs ngspice with the sky130A kit under `$PDK_ROOT`, Magic and KLayout, GNU
-make, and Python 3 with numpy and pytest. The two commands below set up the
-tools and run the tests and the sign-off.
+needs ngspice with the sky130A kit under `$PDK_ROOT`, Magic and KLayout,
+Icarus Verilog, OpenROAD with Yosys and the OpenROAD-flow-scripts in
+`$FLOW_HOME`, GNU make, and Python 3 with numpy and pytest. The two commands
+below set up the tools and run the tests and the sign-off.
 
     make setup
     make test
 
-`make test` runs the short tests of the measurement code (pytest), builds the
-gm/ID tables (`make gmid`, into build/gmid) and the GDS of the drawn first
-integrator (`make layout`, into build/layout), runs `signoff run` on every
-configuration in signoff/ and prints signoff/pending, the list of what is not
-met or not built yet. signoff/integrator1.toml checks DRC and LVS of the
-four drawn cells and the settling of the drawn core alone;
-signoff/modulator.toml holds every other row.
+`make test` runs the short tests of the measurement, characterisation and
+FFT code and of the model (pytest), builds the gm/ID tables (`make gmid`,
+into build/gmid) and the GDS of the drawn first integrator (`make layout`,
+into build/layout), runs `signoff run` on every configuration in signoff/
+and prints signoff/pending, the list of what is not met or not built yet.
+signoff/integrator1.toml checks DRC and LVS of the four drawn cells and the
+settling of the drawn core alone; signoff/modulator.toml holds every other
+row, the decimator's testbench and flow among them.
 
 `signoff sim signoff/modulator.toml BENCH --corner tt` runs one bench at one
-corner. Three make targets run what is too long for CI and is recorded in the
-datasheet: `make crossings` (each block's shortest bench at the five corner
-crossings), `make levels` (modulator_dc at thirteen DC levels at tt) and
-`make mismatch` (modulator_dc with ten mismatch samples, and the check that
-every capacitor unit and input-pair finger draws its own mismatch).
+corner. The make targets below run what is too long for CI, and their
+results are recorded in the datasheet.
+
+| Target | Runs |
+|---|---|
+| `make crossings` | each block's shortest bench at the five corner crossings |
+| `make levels` | modulator_dc at thirteen DC levels at tt |
+| `make mismatch` | modulator_dc with ten mismatch samples at level 0.5, and the check that every capacitor unit and input-pair finger draws its own mismatch |
+| `make sine` | the transistor modulator on a coherent -6 dBFS sine of 4,096 periods at tt (about four CPU hours), and the model on the same record |
+| `make decimator` | the decimator's testbench and flow |
+| `make plots` | the datasheet's plots from the runs above and from `signoff run` |
 
 One modulator_dc run on the extracted first integrator takes about 19
-minutes of CPU time at tt (signoff sim at level -0.15, trtol = 1, two runs
-together took 37.5 CPU-minutes), three times the 6 minutes it took at the
-default time step. The CI run named in section 2 took 1307 s of wall time on
-8 cores.
+minutes of CPU time at tt with trtol = 1 (note 'modulator_dc: a packet lost
+to the time step'). The CI run named in section 2 took 6421 s of wall time
+on 8 cores, while five ngspice runs outside CI (make mismatch and make sine)
+shared the machine for most of it. The model rows add the characterisation
+(about 5 CPU-minutes a run, 15 runs) and model_agreement's nine transistor
+runs (three levels at each corner), so CI is well above the 30 minutes that
+it aims at.
 
-## 4 Not built yet
+## 4 Open items
 
-The real-number SystemVerilog model with its characterisation and FFT code,
-the sinc3 decimator with its benches and flow script, and the planted faults
-in the model and the logic are not built. Each stands in signoff/pending with
-its reason, as does the noise budget of ota1, which is measured and not met.
+- sndr_stretch: the model reads 82.9 dB at ss against the stretch of 86 dB.
+  The ideal second-order loop with one bit reads 84.5 dB at OSR 128, so the
+  stretch waits for the multi-bit quantizer. The row is printed and gates
+  nothing.
+- CI time: see section 3. trtol = 1 was kept in modulator_dc, because the
+  default step once lost a packet at tt; a later run at the default lost
+  none at three corners but took a third of the time, which is not proof.
+- The comparator's offset with mismatch reaches -45.9 mV (sigma 26 mV over
+  the hd2 row's ten samples), above the 10 mV that the plan calls harmless.
+  No row moved with it (datasheet, section 8).
+- The transistor modulator on a 4,096-period sine (make sine) was still
+  running when this was written, so its spectrum is not yet compared with
+  the model's on the same record.
 
 ## 5 Documents
 
-The swap-sigma datasheet gives the design, the timing, the budgets and the
-definition of every bench figure. The design review table keeps the findings
-against the plan and the bench that covers each, and doc/notes holds one note
-for each design failure met so far and one design note for each block.
+The swap-sigma datasheet gives the design, the timing, the performance with
+the run behind each figure, the model and its characterisation, the DC
+transfer, the decimator, the layout, the corner crossings and the noise
+estimate. The design review table keeps the findings against the plan and
+the bench that covers each, and doc/notes holds one note for each design
+failure met so far and one design note for each block.
