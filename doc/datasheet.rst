@@ -322,6 +322,32 @@ and vcm + 0.2 V, each over 64 settling and 512 measured periods, and gives
 the worst difference of the triangular-weighted densities in percent of the
 0.8 V full scale.
 
+The transistor modulator was run once on a coherent -6 dBFS sine on bin 7
+of 4,096 periods (437.5 Hz) at tt, after 64 settling periods (make sine,
+signoff sim of 2026-12-23, 2.6 CPU hours), and the model on the same record
+with tt parameters. Bin 7 of 4,096 leaves no noise bins between the signal
+window and the HD2 window, so the post-processing of both stopped, and the
+figures below were computed with model/spectrum.py with the harmonic
+windows left out, HD2 taken as the power of bins 13 to 15 against bins 6
+to 8.
+
+============  ===========  ============  ==========
+Run           SNDR (dB)    HD2 (dBc)     Noise bins
+============  ===========  ============  ==========
+transistors   77.1         -82.5         6
+model         81.2         -86.0         6
+============  ===========  ============  ==========
+
+The two differ by 4.1 dB in SNDR, more than the 2 dB that the model must
+hold. Six noise bins give an estimate that scatters by a few dB, and the
+HD2 figures are at the noise floor of three bins, so this record cannot
+separate a missing effect from scatter. The transistor run has no device
+noise, but its integration error at the default reltol scattered the packet
+sums by about 0.1 mV in the characterisation runs, which is as large as the
+model's thermal noise per packet. That is a possible cause and was not
+checked. The comparison is open, and a longer record with more noise bins
+is needed.
+
 8 DC transfer and mismatch
 ==========================
 

@@ -148,9 +148,12 @@ it aims at.
 - The comparator's offset with mismatch reaches -45.9 mV (sigma 26 mV over
   the hd2 row's ten samples), above the 10 mV that the plan calls harmless.
   No row moved with it (datasheet, section 8).
-- The transistor modulator on a 4,096-period sine (make sine) was still
-  running when this was written, so its spectrum is not yet compared with
-  the model's on the same record.
+- The transistor modulator on a 4,096-period sine at tt (make sine) read
+  SNDR 77.1 dB against the model's 81.2 dB on the same record, a difference
+  above the 2 dB that the model must hold. The record leaves only six noise
+  bins, so it cannot tell a missing effect from scatter, and its
+  post-processing stops because no noise bins lie beside the signal window
+  (datasheet, section 7). Open.
 
 ## 5 Documents
 
