@@ -235,14 +235,12 @@ def fit_packets(rows, levels=len(LEVELS)):
             raise CharacteriseError(f"{len(chosen)} packet rows for bit {bit}, {levels} expected")
         x = np.array([row[1] for row in chosen])
         expected = GAIN_A * (x - VREF_V * (1 if bit else -1))
-        # At ss, part of B's packet shows up at the end of A's phase (up to
-        # 7 mV at |x| = 0.4 and bit 0); the period's sum stays within 1 mV.
         total = np.array([row[2] + row[3] for row in chosen])
         if np.max(np.abs(total - 2 * expected)) > 0.05 * GAIN_A * VREF_V:
             raise CharacteriseError(f"bit {bit}: a period's packets far from 2 a (x -/+ Vref)")
         for half, index in (("a", 2), ("b", 3)):
             steps = np.array([row[index] for row in chosen])
-            if np.max(np.abs(steps - expected)) > 0.25 * GAIN_A * VREF_V:
+            if np.max(np.abs(steps - expected)) > 0.1 * GAIN_A * VREF_V:
                 raise CharacteriseError(f"half {half}, bit {bit}: packets far from a (x -/+ Vref)")
             coefficients = np.polyfit(x, steps, 3)[::-1]
             for order, value in enumerate(coefficients):
