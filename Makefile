@@ -77,11 +77,16 @@ levels: layout
 	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt --at level=$(LEVELS) -j $(JOBS) \
 	    --out build/signoff/levels
 
-# the transistor modulator and the model on one coherent sine record at tt;
-# the transistor run takes about four CPU hours
+# the transistor modulator and the model on a coherent sine record at tt, at
+# four phases of the sine; each transistor run takes over two CPU hours
+SINE_PHASES := 0,90,180,270
 sine: layout
-	$(SIGNOFF) sim signoff/modulator.toml modulator_sine --corner tt --out build/signoff/sine
-	$(SIGNOFF) sim signoff/modulator.toml model_record --corner tt --out build/signoff/record
+	$(SIGNOFF) sim signoff/modulator.toml modulator_sine --corner tt --at phase=$(SINE_PHASES) -j $(JOBS) \
+	    --out build/signoff/sine
+	$(SIGNOFF) sim signoff/modulator.toml model_record --corner tt --at phase=$(SINE_PHASES) -j $(JOBS) \
+	    --out build/signoff/record
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) tools/sine_record.py
 
 mismatch: layout
 	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt --at level=0.5 --samples 10 \

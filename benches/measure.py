@@ -327,7 +327,9 @@ def run_sine(folder):
     with open(os.path.join(folder, "sine_bits.txt"), "w") as handle:
         handle.write("".join(f"{bit}\n" for bit in bits))
     try:
-        figures = spectrum.spectral_figures(bits, 256e3, SINE_BIN, 1e3)
+        # the short record keeps the narrowest exact windows
+        figures = spectrum.spectral_figures(bits, 256e3, SINE_BIN, 1e3, dc_bins=spectrum.RECORD_DC_BINS,
+                                            tone_bins=spectrum.RECORD_TONE_BINS)
     except spectrum.SpectrumError as error:
         raise MeasureError(str(error)) from None
     for name, value in figures.items():

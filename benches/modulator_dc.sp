@@ -34,14 +34,16 @@ vload     vdd_load      0      {vdd}
 xload     bit 0 0 vdd_load vdd_load bit_load  sky130_fd_sc_hd__inv_1
 
 * trtol = 1 keeps the steps short across the comparator's decisions. At the
-* default, ngspice stepped over the clock edges in about 1 ns, and in a run at
-* tt, level -0.15, one period in 576 raised no ready and A's packet was lost,
-* where trtol = 1 lost none; it costs three times the CPU time. The looser
-* absolute tolerances saved a tenth of the CPU time of a 20-period run
-* (measured with bypass on). Device bypass is left off: at ff it let internal
-* nodes of the delay cells bounce by 20 mV and multiplied the time points by
-* six.
-.options abstol=1e-11 vntol=1e-5 trtol=1
+* default, ngspice stepped over the clock edges in about 1 ns; at ff, level
+* 0.5, one period in 512 took B's packet from the wrong reference (114 mV off
+* in out1) and moved the density error from 0.237% to 0.116%, where trtol = 1
+* had no such period (note 'modulator_dc: a packet lost to the time step').
+* It costs three times the CPU time. The looser absolute tolerances saved a
+* tenth of the CPU time of a 20-period run (measured with bypass on). Device
+* bypass is left off: at ff it let internal nodes of the delay cells bounce by
+* 20 mV and multiplied the time points by six. KLU solves the same steps as
+* Sparse in nine tenths of the time (30 periods at ff, out1 within 15 uV).
+.options abstol=1e-11 vntol=1e-5 trtol=1 klu
 
 .save v(bit) v(clk) v(rst) v(vdd) v(vin_source) v(vcm_source) v(vrefp_source) v(vrefn_source)
 +     v(xdut.out1) v(xdut.out2) v(xdut.ready) i(vdd)

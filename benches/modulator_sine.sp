@@ -1,13 +1,15 @@
 * modulator_sine -- whole modulator on a coherent -6 dBFS sine
 * ============================================================================
 * 4 periods of reset, 64 to settle, 4096 recorded. The sine sits on bin 7 of
-* the 4096-point record (437.5 Hz), so its second harmonic falls in band.
+* the 4096-point record (437.5 Hz), so its second harmonic falls in band. It
+* starts at the release of reset with the phase given (degrees), as the
+* model's record does; records at several phases are averaged.
 * ============================================================================
 .include ip/integrator1.spice
 .include ip/integrator2.spice
 .include ip/sd2_modulator.spice
 
-.param per=3906.25n fin=437.5 amplitude=0.2
+.param per=3906.25n fin=437.5 amplitude=0.2 phase=0
 
 * ---------------------------------------------------------------- supply, references, input
 vdd       vdd           0      {vdd}
@@ -17,7 +19,7 @@ vvrefp    vrefp_source  0      {vcm+0.4}
 rvrefp    vrefp_source  vrefp  100
 vvrefn    vrefn_source  0      {vcm-0.4}
 rvrefn    vrefn_source  vrefn  100
-vvin      vin_source    0      sin({vcm} {amplitude} {fin} {68.25*per})
+vvin      vin_source    0      sin({vcm} {amplitude} {fin} {4.25*per} 0 {phase})
 rvin      vin_source    vin    1k
 
 * ---------------------------------------------------------------- clock and reset
@@ -32,7 +34,7 @@ vload     vdd_load      0      {vdd}
 xload     bit 0 0 vdd_load vdd_load bit_load  sky130_fd_sc_hd__inv_1
 
 * as modulator_dc
-.options abstol=1e-11 vntol=1e-5 trtol=1
+.options abstol=1e-11 vntol=1e-5 trtol=1 klu
 
 .save v(bit) v(clk) v(rst) v(vdd) v(vin_source) v(xdut.out1) v(xdut.out2)
 

@@ -70,10 +70,11 @@ def seed():
     return int(text) if text else 1
 
 
-def compile_model(folder, parameters_path):
-    binary = os.path.join(folder, "model.vvp")
+def compile_model(folder, parameters_path, noise_seed=None, name="model.vvp"):
+    binary = os.path.join(folder, name)
+    noise_seed = seed() if noise_seed is None else noise_seed
     command = ["iverilog", "-g2012", "-o", binary,
-               f'-Pmodel_tb.PARAMETERS="{parameters_path}"', f"-Pmodel_tb.SEED={seed()}",
+               f'-Pmodel_tb.PARAMETERS="{parameters_path}"', f"-Pmodel_tb.SEED={noise_seed}",
                os.path.join(ROOT, "model", "sd2_model.sv"), os.path.join(ROOT, "model", "model_tb.sv")]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0 or not os.path.isfile(binary):
@@ -114,22 +115,45 @@ def run_sine(folder):
 
 
 # ---------------------------------------------------------------- transistor record
-# the record of benches/modulator_sine.sp: bin 7 of 4,096 periods after 64
+# the record of benches/modulator_sine.sp: bin 7 of 4,096 periods after 64,
+# the sine starting at the release of reset with the phase of the run
 RECORD_POINTS = 4096
 RECORD_BIN = 7
+RECORD_SEEDS = range(1, 17)   # noise draws, so the spread of one record shows
+
+
+def record_phase():
+    text = os.environ.get("SIGNOFF_PHASE", "")
+    if not text:
+        raise BenchError("no SIGNOFF_PHASE: run model_record with --at phase=DEG")
+    return float(text)
 
 
 def run_record(folder):
-    """The model on the transistor sine bench's record, for the datasheet."""
+    """The model on the transistor sine bench's record, for the datasheet.
+    The figures come from the mean of the power spectra of the noise draws;
+    sndr_low_db and sndr_high_db are the lowest and highest of single draws."""
+    phase = record_phase()
     parameters_path, _ = characterise(folder)
-    binary = compile_model(folder, parameters_path)
-    bits_path = os.path.join(folder, "sine_bits.txt")
-    run_model(binary, bits_path, [f"+settle={measure.PERIODS_SETTLE}", f"+points={RECORD_POINTS}",
-                                  f"+amplitude={AMPLITUDE_V}", f"+bin={RECORD_BIN}"])
-    figures = spectrum.spectral_figures(spectrum.read_bits(bits_path, RECORD_POINTS), FS_HZ, RECORD_BIN, BAND_HZ)
+    edge = spectrum.band_edge(RECORD_POINTS, FS_HZ, BAND_HZ)
+    powers, single = [], []
+    for noise_seed in RECORD_SEEDS:
+        binary = compile_model(folder, parameters_path, noise_seed, f"model_{noise_seed}.vvp")
+        bits_path = os.path.join(folder, f"sine_bits_{noise_seed}.txt")
+        run_model(binary, bits_path, [f"+settle={measure.PERIODS_SETTLE}", f"+points={RECORD_POINTS}",
+                                      f"+amplitude={AMPLITUDE_V}", f"+bin={RECORD_BIN}", f"+phase={phase}"])
+        values = spectrum.bipolar(spectrum.read_bits(bits_path, RECORD_POINTS))
+        powers.append(spectrum.power_spectrum(values))
+        single.append(spectrum.power_figures(powers[-1], edge, RECORD_BIN, dc_bins=spectrum.RECORD_DC_BINS,
+                                             tone_bins=spectrum.RECORD_TONE_BINS)["sndr_db"])
+    figures = spectrum.power_figures(np.mean(powers, axis=0), edge, RECORD_BIN, dc_bins=spectrum.RECORD_DC_BINS,
+                                     tone_bins=spectrum.RECORD_TONE_BINS)
     for name, value in figures.items():
         if isinstance(value, float):
             print(f"{name} = {value:.3f}")
+    print(f"draws = {len(single)}")
+    print(f"sndr_low_db = {min(single):.3f}")
+    print(f"sndr_high_db = {max(single):.3f}")
 
 
 # ---------------------------------------------------------------- agreement

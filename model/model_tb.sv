@@ -2,7 +2,8 @@
 // model_tb.sv -- runs the modulator model on a sine or a DC input
 // ============================================================================
 // Plusargs: +bits=FILE +settle=N +points=N, and either +amplitude=V +bin=K
-// (a sine on bin K of the recorded points) or +level=L (vin = 0.4 L).
+// (a sine on bin K of the recorded points, from the release of reset, with
+// +phase=DEG at that instant, 0 if not given) or +level=L (vin = 0.4 L).
 `timescale 1ns / 1ps
 module model_tb #(
     parameter PARAMETERS = "",
@@ -19,7 +20,7 @@ module model_tb #(
 
     string bits_file;
     int    settle, points, bin_index;
-    real   amplitude, level, start_ns;
+    real   amplitude, level, start_ns, phase_deg;
     bit    sine;
 
     always #(PERIOD_NS / 2) clk = ~clk;
@@ -33,7 +34,8 @@ module model_tb #(
     // where the model samples it.
     function automatic real input_at(input real time_ns);
         if (!sine) return 0.4 * level;
-        return amplitude * $sin(2.0 * PI * bin_index * (time_ns - start_ns) / (points * PERIOD_NS));
+        return amplitude * $sin(2.0 * PI * bin_index * (time_ns - start_ns) / (points * PERIOD_NS)
+                                + phase_deg * PI / 180.0);
     endfunction
 
     always @(posedge clk or negedge clk) begin
@@ -51,6 +53,7 @@ module model_tb #(
         sine = $value$plusargs("amplitude=%f", amplitude);
         if (sine) begin
             if (!$value$plusargs("bin=%d", bin_index)) $fatal(1, "model_tb: +amplitude without +bin");
+            if (!$value$plusargs("phase=%f", phase_deg)) phase_deg = 0.0;
         end else if (!$value$plusargs("level=%f", level)) begin
             $fatal(1, "model_tb: neither +amplitude nor +level");
         end

@@ -22,6 +22,11 @@ TONE_BINS = 3                 # each side of the signal and of every harmonic
 FILL_BINS = 8                 # noise bins each side that stand in for a tone's own
 LEAKAGE_LIMIT_DB = -60.0      # at signal_bin +/- 2 and 3, of the signal
 HANN_NOISE_BANDWIDTH = 1.5    # bins
+# A short coherent record (4,096 periods leave 16 bins in band) keeps more
+# noise bins with the narrowest exact windows: under the periodic Hann window
+# an on-bin tone fills its bin and one each side, and DC bins 0 and 1.
+RECORD_DC_BINS = 2
+RECORD_TONE_BINS = 1
 FULL_SCALE_POWER = 0.5        # sine of amplitude 1
 
 
@@ -89,17 +94,17 @@ def band_edge(points, fs, band_hz):
     return edge
 
 
-def check_signal_bin(signal_bin, edge):
+def check_signal_bin(signal_bin, edge, dc_bins=DC_BINS, tone_bins=TONE_BINS):
     if isinstance(signal_bin, bool) or not isinstance(signal_bin, numbers.Integral):
         raise SpectrumError(f"signal bin {signal_bin} is not an integer")
     # the signal window must clear DC, and harmonic windows must not overlap
-    lowest = max(DC_BINS + TONE_BINS, 2 * TONE_BINS + 1)
-    if not lowest <= signal_bin <= edge - TONE_BINS:
-        raise SpectrumError(f"signal bin {signal_bin} lies outside bins {lowest} to {edge - TONE_BINS}")
+    lowest = max(dc_bins + tone_bins, 2 * tone_bins + 1)
+    if not lowest <= signal_bin <= edge - tone_bins:
+        raise SpectrumError(f"signal bin {signal_bin} lies outside bins {lowest} to {edge - tone_bins}")
 
 
-def tone_window(centre, edge):
-    return np.arange(centre - TONE_BINS, min(centre + TONE_BINS, edge) + 1)
+def tone_window(centre, edge, tone_bins=TONE_BINS):
+    return np.arange(centre - tone_bins, min(centre + tone_bins, edge) + 1)
 
 
 def noise_beside(power, noise, window):
@@ -119,7 +124,8 @@ def decibels(ratio):
 
 
 # ---------------------------------------------------------------- figures
-def spectral_figures(bits, fs, signal_bin, band_hz, harmonics=HARMONICS, samples=False):
+def spectral_figures(bits, fs, signal_bin, band_hz, harmonics=HARMONICS, samples=False,
+                     dc_bins=DC_BINS, tone_bins=TONE_BINS):
     """SNDR, SNR, THD, HD2 to HD6 and levels of an on-bin tone.
 
     With samples set, bits are taken as real values on the -1..+1 scale. A
@@ -127,22 +133,34 @@ def spectral_figures(bits, fs, signal_bin, band_hz, harmonics=HARMONICS, samples
     the signal and harmonic windows is taken as the mean of the noise bins
     beside each window, so the SNR covers the whole band apart from DC. Note
     that the leakage check also refuses a record whose noise reaches -60 dBc
-    a bin next to the tone.
+    a bin next to the tone. dc_bins and tone_bins narrow the windows for a
+    short record (RECORD_DC_BINS, RECORD_TONE_BINS).
     """
     values = bipolar(bits, samples)
-    points = values.size
-    edge = band_edge(points, fs, band_hz)
-    check_signal_bin(signal_bin, edge)
+    edge = band_edge(values.size, fs, band_hz)
+    return power_figures(power_spectrum(values), edge, signal_bin, harmonics, dc_bins, tone_bins)
+
+
+def power_figures(power, edge, signal_bin, harmonics=HARMONICS, dc_bins=DC_BINS, tone_bins=TONE_BINS):
+    """The figures of spectral_figures from a one-sided power spectrum, for
+    example the mean of the spectra of several records of one length."""
+    power = np.asarray(power, dtype=float)
+    if power.ndim != 1 or power.size <= edge or not np.all(np.isfinite(power)):
+        raise SpectrumError("the power spectrum must be one row of finite values beyond the band edge")
+    if not (isinstance(dc_bins, numbers.Integral) and isinstance(tone_bins, numbers.Integral)
+            and dc_bins >= 1 and tone_bins >= 1):
+        raise SpectrumError("dc_bins and tone_bins must be whole numbers of 1 or more")
+    check_signal_bin(signal_bin, edge, dc_bins, tone_bins)
     for order in harmonics:
         if isinstance(order, bool) or not isinstance(order, numbers.Integral) or order < 2:
             raise SpectrumError(f"harmonic {order} is not an integer of 2 or more")
-    power = power_spectrum(values)[:edge + 1]
+    power = power[:edge + 1]
 
     # signal and its position
-    largest = DC_BINS + int(np.argmax(power[DC_BINS:]))
+    largest = dc_bins + int(np.argmax(power[dc_bins:]))
     if largest != signal_bin:
         raise SpectrumError(f"the largest in-band bin is {largest}, not the signal bin {signal_bin}")
-    signal_window = tone_window(signal_bin, edge)
+    signal_window = tone_window(signal_bin, edge, tone_bins)
     signal = float(np.sum(power[signal_window]))
     leakage = max(power[signal_bin + offset] for offset in (-3, -2, 2, 3))
     if leakage > signal * 10 ** (LEAKAGE_LIMIT_DB / 10):
@@ -151,19 +169,20 @@ def spectral_figures(bits, fs, signal_bin, band_hz, harmonics=HARMONICS, samples
 
     # bins of the harmonics and of the noise
     noise = np.ones(edge + 1, dtype=bool)
-    noise[:DC_BINS] = False
+    noise[:dc_bins] = False
     noise[signal_window] = False
     windows = {}
     for order in harmonics:
         if order * signal_bin <= edge:
-            windows[order] = tone_window(order * signal_bin, edge)
+            windows[order] = tone_window(order * signal_bin, edge, tone_bins)
             noise[windows[order]] = False
 
     # powers
     noise_sum = float(np.sum(power[noise]))
     under_signal = noise_beside(power, noise, signal_window)
     distortion = {order: float(np.sum(power[window])) for order, window in windows.items()}
-    under_harmonics = sum(noise_beside(power, noise, window) for window in windows.values())
+    floors = {order: noise_beside(power, noise, window) for order, window in windows.items()}
+    under_harmonics = sum(floors.values())
     total_noise = noise_sum + under_signal + under_harmonics
     total_distortion = sum(distortion.values())
 
@@ -175,6 +194,10 @@ def spectral_figures(bits, fs, signal_bin, band_hz, harmonics=HARMONICS, samples
     }
     for order in harmonics:
         figures[f"hd{order}_dbc"] = decibels(distortion[order] / signal) if order in distortion else None
+    # the noise expected under each harmonic's window: a harmonic that reads
+    # near its floor is noise, not distortion
+    for order in floors:
+        figures[f"hd{order}_floor_dbc"] = decibels(floors[order] / signal)
     figures["noise_dbfs"] = decibels(total_noise / FULL_SCALE_POWER)
     figures["noise_bins"] = int(np.count_nonzero(noise))
     return figures

@@ -167,3 +167,65 @@ def test_ideal_loop_through_the_command(tmp_path, capsys):
     assert 80.0 < printed["sndr_db"] < 90.0
     assert printed["signal_dbfs"] == pytest.approx(-6.02, abs=0.05)
     assert {f"hd{order}_dbc" for order in spectrum.HARMONICS} <= set(printed)
+
+
+# ---------------------------------------------------------------- short records
+RECORD = 4096
+RECORD_BIN = 7
+
+
+def record_tone(amplitude=AMPLITUDE):
+    return amplitude * np.sin(2 * np.pi * RECORD_BIN * np.arange(RECORD) / RECORD + 0.3)
+
+
+def record_power(sigma, seed):
+    noise = np.random.default_rng(seed).normal(0.0, sigma, RECORD)
+    return spectrum.power_spectrum(record_tone() + noise)
+
+
+def record_figures(power):
+    edge = spectrum.band_edge(RECORD, FS, BAND)
+    return spectrum.power_figures(power, edge, RECORD_BIN, dc_bins=spectrum.RECORD_DC_BINS,
+                                  tone_bins=spectrum.RECORD_TONE_BINS)
+
+
+def test_power_figures_of_one_spectrum_match_spectral_figures():
+    values = with_harmonics({2: -70.0})
+    direct = figures(values)
+    edge = spectrum.band_edge(POINTS, FS, BAND)
+    again = spectrum.power_figures(spectrum.power_spectrum(values), edge, SIGNAL_BIN)
+    for name in ("sndr_db", "snr_db", "hd2_dbc", "noise_dbfs"):
+        assert again[name] == pytest.approx(direct[name], abs=1e-9)
+
+
+def test_record_windows_keep_nine_noise_bins_at_bin_7():
+    # the default windows leave none beside the signal on this record
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.spectral_figures(record_tone() + 1e-4, FS, RECORD_BIN, BAND, samples=True)
+    assert record_figures(record_power(1e-3, 1))["noise_bins"] == 9
+
+
+def test_mean_of_short_records_reads_the_sndr_within_half_a_db():
+    sigma = 2e-3
+    expected = analytic_db(AMPLITUDE, sigma)
+    mean = np.mean([record_power(sigma, seed) for seed in range(64)], axis=0)
+    assert record_figures(mean)["sndr_db"] == pytest.approx(expected, abs=0.5)
+
+
+def test_hd2_floor_of_a_noise_only_window_is_the_reading():
+    # with no second harmonic, the HD2 window holds noise alone, and reads
+    # its floor within 1 dB on the mean of 64 records
+    mean = np.mean([record_power(2e-3, seed) for seed in range(64)], axis=0)
+    f = record_figures(mean)
+    assert f["hd2_dbc"] == pytest.approx(f["hd2_floor_dbc"], abs=1.0)
+
+
+def test_power_figures_refuse_bad_windows_and_short_spectra():
+    power = record_power(1e-3, 2)
+    edge = spectrum.band_edge(RECORD, FS, BAND)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.power_figures(power, edge, RECORD_BIN, tone_bins=0)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.power_figures(power[:edge], edge, RECORD_BIN, dc_bins=2, tone_bins=1)
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.power_figures(np.full_like(power, np.nan), edge, RECORD_BIN, dc_bins=2, tone_bins=1)

@@ -3,8 +3,8 @@
 # plot_datasheet.py -- datasheet plots from a sign-off run
 # ============================================================================
 """Draw the datasheet's plots from the runs that `signoff run` and the make
-targets levels and sine left in build/signoff, and write them as PNG files
-into doc/plots."""
+target levels left in build/signoff, and write them as PNG files into
+doc/plots. The spectra of the sine record are drawn by tools/sine_record.py."""
 
 import argparse
 import os
@@ -100,38 +100,10 @@ def plot_model_spectrum(run, out):
     plt.close(figure)
 
 
-def plot_record(sine_run, record_run, out):
-    """The transistor modulator and the model on one 4,096-period record."""
-    traces = []
-    for label, run in (("transistors", sine_run), ("model", record_run)):
-        folder = os.path.join(run, "tt")
-        bits = spectrum.read_bits(os.path.join(folder, "sine_bits.txt"), 4096)
-        figures = spectrum.spectral_figures(bits, 256e3, 7, 1e3)
-        traces.append((f"{label}: SNDR {figures['sndr_db']:.1f} dB, HD2 {figures['hd2_dbc']:.1f} dBc",
-                       spectrum_dbfs(bits)))
-    frequency = np.arange(traces[0][1].size) * 256e3 / 4096
-    figure, axis = plt.subplots(figsize=(6.4, 3.2))
-    for label, level in traces:
-        axis.semilogx(frequency[1:], level[1:], lw=0.7, label=label)
-    axis.axvline(1e3, color="C3", lw=0.8, ls="--")
-    axis.set_ylim(-140, 5)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("dBFS (Hann, 4,096 points)")
-    axis.set_title("-6 dBFS at 437.5 Hz, tt (extracted first integrator)")
-    axis.legend(loc="lower right", fontsize=7)
-    axis.grid(True, which="both", lw=0.3)
-    figure.text(0.01, 0.005, NOTE.format(run=f"{sine_run} and {record_run}"), fontsize=6)
-    figure.tight_layout()
-    figure.savefig(os.path.join(out, "transistor_model_spectra.png"), dpi=100)
-    plt.close(figure)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="build/signoff/modulator/spec")
     parser.add_argument("--levels", default="build/signoff/levels/spec")
-    parser.add_argument("--sine", default="build/signoff/sine/spec/modulator_sine")
-    parser.add_argument("--record", default="build/signoff/record/spec/model_record")
     parser.add_argument("--out", default="doc/plots")
     arguments = parser.parse_args()
     os.makedirs(arguments.out, exist_ok=True)
@@ -139,7 +111,6 @@ def main():
         plot_modulator(arguments.levels, arguments.out)
         plot_levels(arguments.levels, arguments.out)
         plot_model_spectrum(arguments.run, arguments.out)
-        plot_record(arguments.sine, arguments.record, arguments.out)
     except (measure.MeasureError, spectrum.SpectrumError, OSError) as error:
         print(f"plot_datasheet.py: {error}", file=sys.stderr)
         return 1
