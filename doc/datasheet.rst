@@ -124,8 +124,10 @@ phase_timing at tt on 2026-12-23 (schematic).
 
 Every row of the specification and of the project is listed below with its
 worst figure over its corners, levels and samples. The figures come from
-one run of the CI script in a clean clone of commit c36e3e3 on 2026-12-23
-(the CI run below), in which both configurations ended SIGNOFF PASS. The
+one run of the CI script in a clean clone of commit ec0d7f9, started on
+2026-12-23 (the CI run below), in which both configurations ended SIGNOFF
+PASS; the earlier run on commit c36e3e3 gave the same figures to the digits
+shown. The
 source says whether the figure comes from the extracted first integrator
 (with the other blocks as schematics), from schematics alone, from the
 model, or from logic. signoff's own table marks every row of a

@@ -16,3 +16,52 @@ which is as long as the comparator's regeneration, so a decision close to
 balance can be integrated wrongly, as the note on the comparator's decision
 time describes. modulator_dc now sets trtol = 1. One run takes about three
 times the CPU time, 19 CPU-minutes at tt against 6.
+
+Later check: a wrong B packet at ff
+===================================
+
+A run at the default trtol cost 7 to 8 CPU-minutes against 20 to 22 at
+trtol = 1, so the default was tried again to bring CI nearer its 30
+minutes (copies of modulator_dc runs on the extracted netlist, ngspice by
+hand, 2026-12-23). At tt and ss, levels -0.15 and 0.5, the default lost no
+packet, and where a trtol = 1 run exists (tt at both levels, ss at 0.5) the
+density errors lay within 0.002% of it. At ff, level 0.5, it lost no A
+packet either, but the density error read 0.116% against 0.237% at
+trtol = 1.
+
+Each half period's change of out1 was fitted against the bit and the level
+(per-period read of out1 at the ends of both phases). At trtol = 1 the fit
+leaves 45 uV and 75 uV rms, and no transfer more than 1 mV off. At the
+default, one phase-1 transfer in 512 was 114 mV off, which is the 2 a Vref
+of B's packet taken from the other reference: the bit that B used was not
+the bit that the record holds. lost_packets counts only A's packets, so
+the run passed while one feedback packet was wrong. A tighter charge
+tolerance at the default trtol did not mend it: chgtol = 1e-15 read 0.271%
+with no wrong transfer, and chgtol = 1e-16 read 0.479% with 389 phase-1
+transfers about 2.3 mV off. The model, characterised at reltol = 1e-5,
+agrees with the trtol = 1 runs at ff within 0.023% (model_agreement), so
+trtol = 1 stays, and CI stays near an hour.
+
+KLU, which this ngspice has built in, solves the same steps as Sparse in
+nine tenths of the time: 30 periods at ff took 59.6 s against 66.8 s, and
+out1 agreed within 15 uV. modulator_dc and modulator_sine now use it.
+
+A middle setting, trtol = 3, was then run at the thirteen conditions of CI
+(modulator_dc's seven, and model_agreement's levels -0.5, 0 and 0.5 at each
+corner), copies of the decks by hand on the extracted netlist, 2026-12-23,
+and read period by period as above against the trtol = 1 runs of the CI run
+of commit ec0d7f9. It took 13 to 16 CPU-minutes a run on a loaded machine.
+At ss, level -0.5, one phase-1 transfer was 107.5 mV off, B's packet from
+the wrong reference again; the other twelve runs had no transfer more than
+0.32 mV off, and their densities lay within 0.026% of full scale of those at
+trtol = 1. The trtol = 1 runs had no transfer more than 0.19 mV off at any
+of the thirteen. trtol = 3 is not safe either, and trtol = 1 stays in
+modulator_dc and modulator_sine.
+
+Why B's packet can take the wrong reference under a coarse step is not
+known. B's selects are p1d and q (or qb) through a nand and an inverter,
+and q should hold through phase 1 in the comparator's SR latch, so a real
+race is not expected there; no run at trtol = 1 has shown it, but the
+selects were not saved in these runs. lost_packets counts only A's packets
+and would not see it; the period-by-period read of every transfer was made
+by hand on these runs and is not part of CI.

@@ -53,7 +53,8 @@ netlist stands in every bench. The top cell has the ports below.
 ## 2 Results
 
 The figures below come from one run of `bash .ci/run` in a clean clone of
-commit c36e3e3 on 2026-12-23, with an empty HOME, in which
+commit ec0d7f9, started on 2026-12-23, with an empty HOME (the earlier run
+on c36e3e3 gave the same figures to the digits shown), in which
 signoff/integrator1.toml and signoff/modulator.toml both ended SIGNOFF PASS
 and signoff/pending was empty. The first integrator and ota1 are simulated
 from their extracted layout and every other block from its schematic
@@ -127,14 +128,19 @@ results are recorded in the datasheet.
 | `make decimator` | the decimator's testbench and flow |
 | `make plots` | the datasheet's plots from the runs above and from `signoff run` |
 
-One modulator_dc run on the extracted first integrator takes about 19
-minutes of CPU time at tt with trtol = 1 (note 'modulator_dc: a packet lost
-to the time step'). The CI run named in section 2 took 6421 s of wall time
-on 8 cores, while five ngspice runs outside CI (make mismatch and make sine)
-shared the machine for most of it. The model rows add the characterisation
-(about 5 CPU-minutes a run, 15 runs) and model_agreement's nine transistor
-runs (three levels at each corner), so CI is well above the 30 minutes that
-it aims at.
+One modulator_dc run on the extracted first integrator takes 20 to 24
+minutes of CPU time with trtol = 1 (note 'modulator_dc: a packet lost to
+the time step'). CI holds sixteen such runs: the seven of modulator_dc and
+the nine of model_agreement (three levels at each corner), about 350
+CPU-minutes, against about 170 for everything else (fifteen model
+characterisations of 5 to 7 CPU-minutes, 90 offset samples, the pole runs,
+the decimator flow and the faults). That is about an hour on 8 cores. A
+clean-clone run alone on the machine took 4064 s (commit 5feefc0); the run
+named in section 2 took 5312 s, because four runs of make sine shared the
+machine with it. The default trtol would cut the transistor runs to a
+third and trtol = 3 to about two thirds, but each took one B packet from
+the wrong reference in one run (the default at ff, trtol = 3 at ss; same
+note), so CI stays at about twice the 30 minutes that it aims at.
 
 ## 4 Open items
 
@@ -142,9 +148,12 @@ it aims at.
   The ideal second-order loop with one bit reads 84.5 dB at OSR 128, so the
   stretch waits for the multi-bit quantizer. The row is printed and gates
   nothing.
-- CI time: see section 3. trtol = 1 was kept in modulator_dc, because the
-  default step once lost a packet at tt; a later run at the default lost
-  none at three corners but took a third of the time, which is not proof.
+- CI time: about an hour on 8 cores, against an aim of about 30 minutes
+  (section 3). Sixteen transistor modulator runs at trtol = 1 take about
+  two thirds of the CPU time. The default trtol and trtol = 3 each gave a
+  B packet from the wrong reference in one of the CI conditions, which
+  lost_packets does not count (note 'modulator_dc: a packet lost to the
+  time step'), so the step was not loosened. Open.
 - The comparator's offset with mismatch reaches -45.9 mV (sigma 26 mV over
   the hd2 row's ten samples), above the 10 mV that the plan calls harmless.
   No row moved with it (datasheet, section 8).
