@@ -87,6 +87,7 @@ sine: layout
 	    --out build/signoff/record
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
 	$(PYTHON) tools/sine_record.py
+	$(PYTHON) tools/integrator_fit.py
 
 mismatch: layout
 	$(SIGNOFF) sim signoff/modulator.toml modulator_dc --corner tt --at level=0.5 --samples 10 \

@@ -324,31 +324,55 @@ and vcm + 0.2 V, each over 64 settling and 512 measured periods, and gives
 the worst difference of the triangular-weighted densities in percent of the
 0.8 V full scale.
 
-The transistor modulator was run once on a coherent -6 dBFS sine on bin 7
-of 4,096 periods (437.5 Hz) at tt, after 64 settling periods (make sine,
-signoff sim of 2026-12-23, 2.6 CPU hours), and the model on the same record
-with tt parameters. Bin 7 of 4,096 leaves no noise bins between the signal
-window and the HD2 window, so the post-processing of both stopped, and the
-figures below were computed with model/spectrum.py with the harmonic
-windows left out, HD2 taken as the power of bins 13 to 15 against bins 6
-to 8.
+The transistor modulator was run on a coherent -6 dBFS sine on bin 7 of
+4,096 periods (437.5 Hz) at tt, after 64 settling periods, at four phases
+of the sine (0, 90, 180 and 270 degrees at the release of reset), and the
+model on the same records with tt parameters, on 16 noise draws and once
+without noise (make sine, signoff sim of modulator_sine and model_record
+on 2026-12-23 and 24, trtol = 1, the extracted first integrator). The
+transient has no device noise, so the model without noise is the
+like-for-like record. Each record is read with DC bins 0 and 1 and windows
+of +/-1 bin around the tone and HD2 (model/spectrum.py), which leaves nine
+noise bins; tools/sine_record.py averages the power spectra of each kind
+and reads the mean spectrum.
 
-============  ===========  ============  ==========
-Run           SNDR (dB)    HD2 (dBc)     Noise bins
-============  ===========  ============  ==========
-transistors   77.1         -82.5         6
-model         81.2         -86.0         6
-============  ===========  ============  ==========
+=====  ======================  ======================  ======================
+Phase  Transistors             Model, with noise       Model, without noise
+(deg)  SNDR (dB) / HD2 (dBc)   SNDR (dB) / HD2 (dBc)   SNDR (dB) / HD2 (dBc)
+=====  ======================  ======================  ======================
+0      88.4 / -94.7            81.6 / -85.7            78.2 / -79.9
+90     79.1 / -80.3            81.1 / -85.2            86.1 / -89.2
+180    84.0 / -86.2            81.1 / -85.1            83.1 / -91.8
+270    84.3 / -92.4            80.7 / -84.9            82.4 / -85.0
+mean   82.7 / -85.0            81.1 / -85.2            81.5 / -84.2
+=====  ======================  ======================  ======================
 
-The two differ by 4.1 dB in SNDR, more than the 2 dB that the model must
-hold. Six noise bins give an estimate that scatters by a few dB, and the
-HD2 figures are at the noise floor of three bins, so this record cannot
-separate a missing effect from scatter. The transistor run has no device
-noise, but its integration error at the default reltol scattered the packet
-sums by about 0.1 mV in the characterisation runs, which is as large as the
-model's thermal noise per packet. That is a possible cause and was not
-checked. The comparison is open, and a longer record with more noise bins
-is needed.
+The model's single noise draws read from 77.8 dB to 85.6 dB, and the
+transistor records from 79.1 dB to 88.4 dB: one 4,096-period record
+scatters by several dB, which is why the first comparison, one record
+each read with six noise bins, showed a gap of 4.1 dB (note 'Model: the
+transistor sine record read with few bins'). On the means, the transistors
+read 1.6 dB more SNDR than the model with noise and 1.2 dB more than the
+model without, and HD2 within 0.9 dB of both, inside the 2 dB that the
+model must hold. Their SNR is 85.2 dB against 82.0 dB for the model with
+noise and 83.5 dB without: the model's kT/C and OTA noise, which the
+transient leaves out, accounts for about half of the difference in noise,
+and the rest lies within the scatter of four records. HD2
+moves from record to record in the noise-free runs too (-79.9 dBc to
+-91.8 dBc for the model, -80.3 dBc to -94.7 dBc for the transistors), so a
+single record's HD2 is pattern noise of the one-bit loop as much as
+distortion; the 65,536-point model_sine reads -94.6 dBc at worst.
+
+The first integrator's transfers were also read from the four transistor
+records, period by period (tools/integrator_fit.py, same run). out1 at the
+end of each phase, fitted against the bit, vin and y1 to the third power
+and vin's slope, leaves 5.7 to 5.9 uV rms after phase 1 and 19.8 to
+20.4 uV after phase 2, with no transfer more than 0.07 mV off. Referred to
+the input, the in-band part of what the fit leaves is 1.5 to 2.3 uV rms,
+95.7 to 99.3 dB below the signal. The reference packet is 57.0 mV after
+phase 1 and 56.9 mV after phase 2 in every record.
+
+.. image:: plots/transistor_model_spectra.png
 
 8 DC transfer and mismatch
 ==========================
@@ -596,3 +620,6 @@ The third is the model's spectrum at ss from the sndr row of the CI run of
 section 5.
 
 .. image:: plots/model_spectrum_ss.png
+
+The mean spectra of the sine records in section 7 were drawn by
+tools/sine_record.py at the end of make sine.

@@ -132,7 +132,8 @@ def record_phase():
 def run_record(folder):
     """The model on the transistor sine bench's record, for the datasheet.
     The figures come from the mean of the power spectra of the noise draws;
-    sndr_low_db and sndr_high_db are the lowest and highest of single draws."""
+    sndr_low_db and sndr_high_db are the lowest and highest of single draws,
+    and quiet_* are those of one run without packet noise."""
     phase = record_phase()
     parameters_path, _ = characterise(folder)
     edge = spectrum.band_edge(RECORD_POINTS, FS_HZ, BAND_HZ)
@@ -154,6 +155,25 @@ def run_record(folder):
     print(f"draws = {len(single)}")
     print(f"sndr_low_db = {min(single):.3f}")
     print(f"sndr_high_db = {max(single):.3f}")
+
+    # The transistor transient has no device noise, so the model is also run
+    # once with its packet noise set to zero, the like-for-like record.
+    quiet_path = os.path.join(folder, "model_parameters_quiet.txt")
+    with open(parameters_path) as source, open(quiet_path, "w") as quiet:
+        lines = source.read().splitlines()
+        if not any(line.split()[:1] == ["packet_noise_uv"] for line in lines):
+            raise BenchError("the parameters hold no packet_noise_uv")
+        for line in lines:
+            quiet.write("packet_noise_uv 0\n" if line.split()[:1] == ["packet_noise_uv"] else line + "\n")
+    binary = compile_model(folder, quiet_path, 1, "model_quiet.vvp")
+    bits_path = os.path.join(folder, "sine_bits_quiet.txt")
+    run_model(binary, bits_path, [f"+settle={measure.PERIODS_SETTLE}", f"+points={RECORD_POINTS}",
+                                  f"+amplitude={AMPLITUDE_V}", f"+bin={RECORD_BIN}", f"+phase={phase}"])
+    quiet_figures = spectrum.spectral_figures(spectrum.read_bits(bits_path, RECORD_POINTS), FS_HZ, RECORD_BIN,
+                                              BAND_HZ, dc_bins=spectrum.RECORD_DC_BINS,
+                                              tone_bins=spectrum.RECORD_TONE_BINS)
+    for name in ("sndr_db", "snr_db", "hd2_dbc"):
+        print(f"quiet_{name} = {quiet_figures[name]:.3f}")
 
 
 # ---------------------------------------------------------------- agreement

@@ -5,18 +5,19 @@
 """Compare the transistor modulator with the model on the record of
 benches/modulator_sine.sp (bin 7 of 4,096 periods, -6 dBFS, tt), as the make
 target sine leaves it in build/signoff: one transistor run and one model run
-(16 noise draws) at each phase of the sine.
+(16 noise draws, and one draw without noise) at each phase of the sine.
 
-The power spectra of all the transistor records are averaged, and those of
-all the model's draws, and each mean spectrum gives its SNDR and HD2 with
-the record windows of model/spectrum.py. One 4,096-period record holds 16
+The power spectra of all the transistor records are averaged, those of all
+the model's noise draws, and those of the model's runs without noise, and
+each mean spectrum gives its SNDR and HD2 with the record windows of
+model/spectrum.py. The transistor transient has no device noise, so the
+model without noise is its like-for-like record. One 4,096-period record holds 16
 in-band bins, so a single record's SNDR scatters by about 2 dB; the spread of
 the model's single draws is printed beside the means. The table and the plot
 transistor_model_spectra.png are written for the datasheet."""
 
 import argparse
 import glob
-import math
 import os
 import re
 import sys
@@ -66,38 +67,46 @@ def figures(power):
 
 def compare(sine_run, record_run):
     transistors = phase_folders(sine_run, "sine_bits.txt")
-    model = phase_folders(record_run, "sine_bits_*.txt")
-    if sorted(transistors) != sorted(model):
-        raise RecordError(f"phases differ: transistors {sorted(transistors)}, model {sorted(model)}")
-    rows, all_t, all_m = [], [], []
+    model = phase_folders(record_run, "sine_bits_[0-9]*.txt")
+    quiet = phase_folders(record_run, "sine_bits_quiet.txt")
+    if not sorted(transistors) == sorted(model) == sorted(quiet):
+        raise RecordError(f"phases differ: transistors {sorted(transistors)}, model {sorted(model)}, "
+                          f"model without noise {sorted(quiet)}")
+    rows, all_t, all_m, all_q = [], [], [], []
     for phase in sorted(transistors):
         power_t = spectra(transistors[phase])
         power_m = spectra(model[phase])
+        power_q = spectra(quiet[phase])
         single = [figures(power)["sndr_db"] for power in power_m]
-        rows.append((phase, figures(power_t[0]), figures(np.mean(power_m, axis=0)), min(single), max(single)))
+        rows.append((phase, figures(power_t[0]), figures(np.mean(power_m, axis=0)), min(single), max(single),
+                     figures(power_q[0])))
         all_t += power_t
         all_m += power_m
-    mean_t = np.mean(all_t, axis=0)
-    mean_m = np.mean(all_m, axis=0)
-    return rows, (figures(mean_t), figures(mean_m), len(all_t), len(all_m)), (mean_t, mean_m)
+        all_q += power_q
+    means = [np.mean(powers, axis=0) for powers in (all_t, all_m, all_q)]
+    return rows, ([figures(mean) for mean in means], [len(all_t), len(all_m), len(all_q)]), means
 
 
 def report(rows, means):
-    lines = ["phase  transistor SNDR  HD2     model SNDR  HD2     model draws SNDR",
-             "(deg)  (dB)             (dBc)   (dB)        (dBc)   (dB)"]
-    for phase, ft, fm, low, high in rows:
-        lines.append(f"{phase:5.0f}  {ft['sndr_db']:15.2f}  {ft['hd2_dbc']:6.2f}  {fm['sndr_db']:10.2f}  "
-                     f"{fm['hd2_dbc']:6.2f}  {low:.2f} to {high:.2f}")
-    ft, fm, count_t, count_m = means
-    lines.append(f"mean   {ft['sndr_db']:15.2f}  {ft['hd2_dbc']:6.2f}  {fm['sndr_db']:10.2f}  {fm['hd2_dbc']:6.2f}")
-    lines.append(f"records: {count_t} transistor, {count_m} model")
-    for name, f in (("transistors", ft), ("model", fm)):
+    lines = ["phase  transistors     model, noise    draws SNDR      model, no noise",
+             "(deg)  SNDR    HD2     SNDR    HD2     (dB)            SNDR    HD2"]
+    for phase, ft, fm, low, high, fq in rows:
+        lines.append(f"{phase:5.0f}  {ft['sndr_db']:6.2f}  {ft['hd2_dbc']:6.2f}  {fm['sndr_db']:6.2f}  "
+                     f"{fm['hd2_dbc']:6.2f}  {low:.2f} to {high:.2f}  {fq['sndr_db']:6.2f}  {fq['hd2_dbc']:6.2f}")
+    (ft, fm, fq), (count_t, count_m, count_q) = means
+    lines.append(f"mean   {ft['sndr_db']:6.2f}  {ft['hd2_dbc']:6.2f}  {fm['sndr_db']:6.2f}  {fm['hd2_dbc']:6.2f}"
+                 f"                  {fq['sndr_db']:6.2f}  {fq['hd2_dbc']:6.2f}")
+    lines.append(f"records: {count_t} transistor, {count_m} model with noise, {count_q} model without")
+    for name, f in (("transistors", ft), ("model, noise", fm), ("model, no noise", fq)):
         lines.append(f"{name}: snr {f['snr_db']:.2f} dB, hd2 {f['hd2_dbc']:.2f} dBc over a noise floor of "
                      f"{f['hd2_floor_dbc']:.2f} dBc under its window, noise {f['noise_dbfs']:.2f} dBFS")
-    gap = ft["sndr_db"] - fm["sndr_db"]
-    lines.append(f"sndr_gap_db = {gap:.2f}")
-    lines.append(f"hd2_gap_db = {ft['hd2_dbc'] - fm['hd2_dbc']:.2f}")
-    lines.append(f"sndr within {LIMIT_DB:g} dB: {'yes' if abs(gap) <= LIMIT_DB else 'no'}")
+    worst = 0.0
+    for label, f in (("", fm), ("quiet_", fq)):
+        gap = ft["sndr_db"] - f["sndr_db"]
+        worst = max(worst, abs(gap), abs(ft["hd2_dbc"] - f["hd2_dbc"]))
+        lines.append(f"{label}sndr_gap_db = {gap:.2f}")
+        lines.append(f"{label}hd2_gap_db = {ft['hd2_dbc'] - f['hd2_dbc']:.2f}")
+    lines.append(f"every gap within {LIMIT_DB:g} dB: {'yes' if worst <= LIMIT_DB else 'no'}")
     return "\n".join(lines)
 
 
@@ -106,11 +115,12 @@ def plot(spectra_pair, means, runs, out):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    ft, fm, count_t, count_m = means
+    (ft, fm, fq), (count_t, count_m, count_q) = means
     frequency = np.arange(spectra_pair[0].size) * FS_HZ / POINTS
     figure, axis = plt.subplots(figsize=(6.4, 3.2))
     for power, f, label in ((spectra_pair[0], ft, f"transistors, {count_t} records"),
-                            (spectra_pair[1], fm, f"model, {count_m} records")):
+                            (spectra_pair[1], fm, f"model, {count_m} records"),
+                            (spectra_pair[2], fq, f"model without noise, {count_q} records")):
         level = 10 * np.log10(np.maximum(power * spectrum.HANN_NOISE_BANDWIDTH / spectrum.FULL_SCALE_POWER, 1e-30))
         axis.semilogx(frequency[1:], level[1:], lw=0.7,
                       label=f"{label}: SNDR {f['sndr_db']:.1f} dB, HD2 {f['hd2_dbc']:.1f} dBc")
@@ -141,8 +151,7 @@ def main():
     print(report(rows, means))
     os.makedirs(arguments.out, exist_ok=True)
     plot(pair, means, f"{arguments.sine} and {arguments.record}", arguments.out)
-    gap = means[0]["sndr_db"] - means[1]["sndr_db"]
-    return 0 if math.isfinite(gap) else 1
+    return 0
 
 
 if __name__ == "__main__":

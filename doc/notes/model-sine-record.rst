@@ -49,9 +49,20 @@ model's packets do not hold, at the level of the gap.
 - The sine of benches/modulator_sine.sp starts at the release of reset with
   a phase given per run, as the model's input does, and make sine runs it
   at four phases. model_record runs the model at the same phase on 16 noise
-  draws.
+  draws, and once without noise, since the transient has no device noise.
 - tools/sine_record.py averages the power spectra of all transistor records
   and of all model draws and compares the two means, with the spread of the
   model's single draws beside them.
 
 The figures of the averaged comparison are in the datasheet (section 7).
+
+4 Results
+=========
+
+On the mean of four transistor records at tt (make sine, 2026-12-23 and
+24, trtol = 1), the transistors read SNDR 82.7 dB and HD2 -85.0 dBc; the
+model on the same records read 81.1 dB and -85.2 dBc with its noise (64
+draws) and 81.5 dB and -84.2 dBc without it (4 records). Every difference
+is within 2 dB. Single transistor records read from 79.1 dB to 88.4 dB.
+The period-by-period fit of the four records leaves 1.5 to 2.3 uV rms in
+band, referred to the input.

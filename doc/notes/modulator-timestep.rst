@@ -51,17 +51,29 @@ A middle setting, trtol = 3, was then run at the thirteen conditions of CI
 corner), copies of the decks by hand on the extracted netlist, 2026-12-23,
 and read period by period as above against the trtol = 1 runs of the CI run
 of commit ec0d7f9. It took 13 to 16 CPU-minutes a run on a loaded machine.
-At ss, level -0.5, one phase-1 transfer was 107.5 mV off, B's packet from
-the wrong reference again; the other twelve runs had no transfer more than
-0.32 mV off, and their densities lay within 0.026% of full scale of those at
-trtol = 1. The trtol = 1 runs had no transfer more than 0.19 mV off at any
-of the thirteen. trtol = 3 is not safe either, and trtol = 1 stays in
-modulator_dc and modulator_sine.
+At ss, level -0.5, one phase-2 transfer was 107.5 mV off: A's packet had
+the other sign from the bit recorded at the end of the period. The other
+twelve runs had no transfer more than 0.32 mV off, and their densities lay
+within 0.026% of full scale of those at trtol = 1. The trtol = 1 runs had no
+transfer more than 0.19 mV off at any of the thirteen. trtol = 3 is not safe
+either, and trtol = 1 stays in modulator_dc and modulator_sine.
 
-Why B's packet can take the wrong reference under a coarse step is not
-known. B's selects are p1d and q (or qb) through a nand and an inverter,
-and q should hold through phase 1 in the comparator's SR latch, so a real
-race is not expected there; no run at trtol = 1 has shown it, but the
-selects were not saved in these runs. lost_packets counts only A's packets
-and would not see it; the period-by-period read of every transfer was made
-by hand on these runs and is not part of CI.
+Both wrong periods were run again up to the period with the comparator's
+and the phase generator's nodes saved (same settings, the same transfers
+came out):
+
+- Default trtol, ff, period 274: ngspice crossed the rising clock edge in
+  one step of 0.85 ns. In that step ready fell and q went from 1 to 0 while
+  the comparator clock was still high, before any precharge, so B's select
+  took bit 0 where the decision had been 1.
+- trtol = 3, ss, period 544: with out2 80 mV below vcm the comparator
+  raised ready on bit 1, and A's packet followed it; about 750 ns later,
+  still in phase 2 with the clock high, the latch fell over to 0, which is
+  the bit the record read.
+
+The comparator bench decides 0.1 mV of either sign correctly at trtol = 1,
+so a wrong decision at 80 mV is an integration error, not the circuit. It
+does show that a wrong latched state is held only weakly against a large
+input of the other sign. lost_packets counts only A's packets that never
+came, and would not see either case; the period-by-period read of every
+transfer was made by hand on these runs and is not part of CI.

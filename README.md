@@ -124,7 +124,7 @@ results are recorded in the datasheet.
 | `make crossings` | each block's shortest bench at the five corner crossings |
 | `make levels` | modulator_dc at thirteen DC levels at tt |
 | `make mismatch` | modulator_dc with ten mismatch samples at level 0.5, and the check that every capacitor unit and input-pair finger draws its own mismatch |
-| `make sine` | the transistor modulator on a coherent -6 dBFS sine of 4,096 periods at tt (about four CPU hours), and the model on the same record |
+| `make sine` | the transistor modulator on a coherent -6 dBFS sine of 4,096 periods at tt at four phases (over two CPU hours each), the model on the same records, their mean spectra compared (tools/sine_record.py) and the first integrator's transfers read from the records (tools/integrator_fit.py) |
 | `make decimator` | the decimator's testbench and flow |
 | `make plots` | the datasheet's plots from the runs above and from `signoff run` |
 
@@ -138,9 +138,10 @@ the decimator flow and the faults). That is about an hour on 8 cores. A
 clean-clone run alone on the machine took 4064 s (commit 5feefc0); the run
 named in section 2 took 5312 s, because four runs of make sine shared the
 machine with it. The default trtol would cut the transistor runs to a
-third and trtol = 3 to about two thirds, but each took one B packet from
-the wrong reference in one run (the default at ff, trtol = 3 at ss; same
-note), so CI stays at about twice the 30 minutes that it aims at.
+third and trtol = 3 to about two thirds, but each gave one feedback
+packet from the wrong reference in one run (the default at ff, trtol = 3
+at ss; same note), so CI stays at about twice the 30 minutes that it aims
+at.
 
 ## 4 Open items
 
@@ -151,18 +152,20 @@ note), so CI stays at about twice the 30 minutes that it aims at.
 - CI time: about an hour on 8 cores, against an aim of about 30 minutes
   (section 3). Sixteen transistor modulator runs at trtol = 1 take about
   two thirds of the CPU time. The default trtol and trtol = 3 each gave a
-  B packet from the wrong reference in one of the CI conditions, which
-  lost_packets does not count (note 'modulator_dc: a packet lost to the
-  time step'), so the step was not loosened. Open.
+  feedback packet from the wrong reference in one of the CI conditions,
+  which lost_packets does not count (note 'modulator_dc: a packet lost to
+  the time step'), so the step was not loosened. Open.
 - The comparator's offset with mismatch reaches -45.9 mV (sigma 26 mV over
   the hd2 row's ten samples), above the 10 mV that the plan calls harmless.
   No row moved with it (datasheet, section 8).
-- The transistor modulator on a 4,096-period sine at tt (make sine) read
-  SNDR 77.1 dB against the model's 81.2 dB on the same record, a difference
-  above the 2 dB that the model must hold. The record leaves only six noise
-  bins, so it cannot tell a missing effect from scatter, and its
-  post-processing stops because no noise bins lie beside the signal window
-  (datasheet, section 7). Open.
+- A wrong feedback packet (one whose reference does not follow the recorded
+  bit) is found only by the period-by-period read of out1, which was made
+  on the sine records and on the step-control runs but is not part of CI.
+
+The transistor-against-model sine comparison of the model issue is closed:
+on the mean of four 4,096-period records at tt, the transistors read SNDR
+82.7 dB and HD2 -85.0 dBc, the model 81.1 dB and -85.2 dBc with its noise,
+and 81.5 dB and -84.2 dBc without it (make sine, datasheet section 7).
 
 ## 5 Documents
 
