@@ -135,7 +135,8 @@ the nine of model_agreement (three levels at each corner), about 350
 CPU-minutes, against about 170 for everything else (fifteen model
 characterisations of 5 to 7 CPU-minutes, 90 offset samples, the pole runs,
 the decimator flow and the faults). That is about an hour on 8 cores. A
-clean-clone run alone on the machine took 4064 s (commit 5feefc0); the run
+clean-clone run alone on the machine took 3291 s (commit d629d37, with
+KLU in the modulator decks; 4064 s before it, on commit 5feefc0); the run
 named in section 2 took 5312 s, because four runs of make sine shared the
 machine with it. The default trtol would cut the transistor runs to a
 third and trtol = 3 to about two thirds, but each gave one feedback
