@@ -137,12 +137,13 @@ def run_record(folder):
     phase = record_phase()
     parameters_path, _ = characterise(folder)
     edge = spectrum.band_edge(RECORD_POINTS, FS_HZ, BAND_HZ)
+    stimulus = [f"+settle={measure.PERIODS_SETTLE}", f"+points={RECORD_POINTS}",
+                f"+amplitude={AMPLITUDE_V}", f"+bin={RECORD_BIN}", f"+phase={phase}"]
     powers, single = [], []
     for noise_seed in RECORD_SEEDS:
         binary = compile_model(folder, parameters_path, noise_seed, f"model_{noise_seed}.vvp")
         bits_path = os.path.join(folder, f"sine_bits_{noise_seed}.txt")
-        run_model(binary, bits_path, [f"+settle={measure.PERIODS_SETTLE}", f"+points={RECORD_POINTS}",
-                                      f"+amplitude={AMPLITUDE_V}", f"+bin={RECORD_BIN}", f"+phase={phase}"])
+        run_model(binary, bits_path, stimulus)
         values = spectrum.bipolar(spectrum.read_bits(bits_path, RECORD_POINTS))
         powers.append(spectrum.power_spectrum(values))
         single.append(spectrum.power_figures(powers[-1], edge, RECORD_BIN, dc_bins=spectrum.RECORD_DC_BINS,
@@ -167,8 +168,7 @@ def run_record(folder):
             quiet.write("packet_noise_uv 0\n" if line.split()[:1] == ["packet_noise_uv"] else line + "\n")
     binary = compile_model(folder, quiet_path, 1, "model_quiet.vvp")
     bits_path = os.path.join(folder, "sine_bits_quiet.txt")
-    run_model(binary, bits_path, [f"+settle={measure.PERIODS_SETTLE}", f"+points={RECORD_POINTS}",
-                                  f"+amplitude={AMPLITUDE_V}", f"+bin={RECORD_BIN}", f"+phase={phase}"])
+    run_model(binary, bits_path, stimulus)
     quiet_figures = spectrum.spectral_figures(spectrum.read_bits(bits_path, RECORD_POINTS), FS_HZ, RECORD_BIN,
                                               BAND_HZ, dc_bins=spectrum.RECORD_DC_BINS,
                                               tone_bins=spectrum.RECORD_TONE_BINS)

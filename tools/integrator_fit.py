@@ -52,6 +52,10 @@ def read_record(path):
     vin = measure.column(waves, "v(vin_source)")
     bit = measure.column(waves, "v(bit)")
     vdd = float(measure.column(waves, "v(vdd)")[0])
+    # np.interp holds the last value past the end, so a short run would read
+    # as a quiet one: refuse it
+    if time[-1] < (SETTLE + POINTS) * PERIOD:
+        raise ValueError(f"the run ends at {time[-1] * 1e3:.4f} ms, before the last recorded period")
     k = np.arange(SETTLE - 1, SETTLE + POINTS)
     vcm = vdd / 2
     y1a = np.interp(k * PERIOD + PERIOD / 2 - BEFORE_EDGE, time, out1) - vcm
