@@ -5,6 +5,8 @@ comparator_decision: comparator decision time over a logarithmic input sweep
 
 .param tper = 3.90625u
 .param tmid = 1.08u
+.param thold = 2.153u
+.param tflip = 0.3u
 .param trim = 0
 
 * ---------------------------------------------------------------- supplies
@@ -28,6 +30,12 @@ rvrefn   vrefns   vrefn    100
 * in the middle of phase 1. Every small level follows a large one of the
 * other sign, to expose any memory of the last decision. trim cancels the
 * offset of ota2.
+* Hold cases, periods 22 and 23: the comparator decides near its threshold,
+* which lies at +5 to +7 mV, -0.1 mV giving 0 and 10 mV giving 1 (the
+* slowest decision of the sweep). 100 ns after the evaluate edge, after any
+* ready that meets 50 ns, the level steps to 300 mV of the other sign, and
+* out2 follows within 0.5 us. Early in phase 1 of period 23 the level is
+* taken to -300 mV, so that 10 mV follows a large level of the other sign.
 vlevel   level    0        pwl(
 + 0                         0
 + {tmid+1*tper}           0   {tmid+1*tper+5n}        300m
@@ -50,7 +58,11 @@ vlevel   level    0        pwl(
 + {tmid+18*tper}        15m   {tmid+18*tper+5n}       -10m
 + {tmid+19*tper}       -10m   {tmid+19*tper+5n}       -15m
 + {tmid+20*tper}       -15m   {tmid+20*tper+5n}        10m
-+ {tmid+21*tper}        10m   {tmid+21*tper+5n}       300m
++ {tmid+21*tper}        10m   {tmid+21*tper+5n}      -0.1m
++ {thold+21*tper}      -0.1m   {thold+21*tper+5n}      300m
++ {tflip+22*tper}      300m   {tflip+22*tper+5n}      -300m
++ {tmid+22*tper}      -300m   {tmid+22*tper+5n}         10m
++ {thold+22*tper}        10m   {thold+22*tper+5n}     -300m
 + )
 vshift   sets     level    {vcm-trim}
 rset     sets     set      100
@@ -120,7 +132,7 @@ xcclkc   clkc     0        sky130_fd_pr__cap_mim_m3_1  w=2.21  l=2.21
 
 .control
 set num_threads=1
-save v(vdd) v(clkc) v(ready) v(q) v(out2) v(vcm) v(level) i(vddcmp)
+save v(vdd) v(clkc) v(ready) v(q) v(qb) v(out2) v(vcm) v(level) i(vddcmp)
 
 * ota2 offset
 * One period at level 0. The difference at its evaluate edge is taken out
@@ -137,9 +149,9 @@ alterparam trim = $&offset
 reset
 
 * sweep
-* 20 decisions from the second period on. The 22nd period only gives the
-* last decision a later ready edge to find.
-tran 5n 85.94u 0 20n
+* 20 decisions from the second period on, then the two hold cases, whose
+* decisions also give the last ones a later ready edge to find.
+tran 5n 90.2u 0 20n
 let vh    = v(vdd)[0]/2
 let vlow  = v(vdd)[0]/10
 let diff  = v(out2) - v(vcm)
@@ -197,6 +209,45 @@ while k < count
   let k = k + 1
 end
 
+* hold
+* q and qb must not cross vdd/2 from the rise of ready to the fall of clkc.
+* A case is measured only if ready rose before the step, the bit opposes
+* the step, and out2 ended at least 250 mV on the step's side. A case that
+* is not measured counts as a change.
+let hold_changes = 0
+let hold_unmeasured = 0
+let number = 22
+while number < 24
+  meas tran hstart when v(clkc)=$&vlow rise=$&number
+  meas tran hedge when v(clkc)=$&vh rise=$&number
+  meas tran hready when v(ready)=$&vh rise=1 td=$&hstart
+  meas tran hend when v(clkc)=$&vh fall=1 td=$&hedge
+  meas tran hstep when v(level)=0 cross=1 td=$&hedge
+  let before = hstart - 2n
+  let settled = hend - 10n
+  meas tran hinput find diff at=$&before
+  meas tran hafter find diff at=$&settled
+  meas tran hlevel find v(level) at=$&settled
+  let from = hready*(hready lt hstep) + hstep*(hready ge hstep)
+  meas tran hbit find v(q) at=$&from
+  meas tran qhigh max v(q) from=$&from to=$&hend
+  meas tran qlow min v(q) from=$&from to=$&hend
+  meas tran qbhigh max v(qb) from=$&from to=$&hend
+  meas tran qblow min v(qb) from=$&from to=$&hend
+  let up = hlevel gt 0
+  let valid = (hready lt hstep) * ((hbit gt vh) ne up) * (abs(hafter) ge 0.25) * ((hafter gt 0) eq up)
+  let changed = ((qhigh gt vh)*(qlow lt vh) + (qbhigh gt vh)*(qblow lt vh)) gt 0
+  let hold_changes = hold_changes + valid*changed + (1 - valid)
+  let hold_unmeasured = hold_unmeasured + (1 - valid)
+  let inputmv = hinput*1e3
+  let aftermv = hafter*1e3
+  let delayns = (hready - hedge)*1e9
+  let qhighv = qhigh
+  let qlowv = qlow
+  echo "hold $&number  diff $&inputmv mV then $&aftermv mV  ready $&delayns ns  q $&hbit  q from $&qlowv to $&qhighv  measured $&valid  changed $&changed"
+  let number = number + 1
+end
+
 * comparator current over the sweep
 meas tran icmp avg i(vddcmp) from=3.90625u to=82.03125u
 
@@ -217,6 +268,8 @@ echo "idd_ua = $&idd_ua"
 echo "smallest_mv = $&smallest_mv"
 echo "largest_mv = $&largest_mv"
 echo "trim_mv = $trim_mv"
+echo "hold_changes = $&hold_changes"
+echo "hold_unmeasured = $&hold_unmeasured"
 .endc
 
 .end
