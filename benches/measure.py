@@ -21,7 +21,9 @@ FULL_SCALE_V = 0.8
 VREF_V = 0.4
 GAIN_A = 1.0 / 7.0            # Cs / Ci1 per half period
 EDGE_MARGIN_S = 10e-9
+BIT_MARGIN_S = 100e-9          # bit read before phase 1 begins
 PACKET_TOLERANCE = 0.1         # of two reference packets, 2 a Vref
+WRONG_PACKET_V = 10e-3         # a transfer this far off the fit is wrong
 
 
 class MeasureError(Exception):
@@ -164,7 +166,7 @@ def dc_level(waves):
 
 
 # ---------------------------------------------------------------- first integrator
-def phase_ends(waves, phase):
+def phase_ends(waves, phase, margin=EDGE_MARGIN_S):
     """Ends of phase 1 or 2, taken 10 ns before the bench clock's edge.
 
     Coupling through the phase generator moves out1 a few ns before the
@@ -174,9 +176,9 @@ def phase_ends(waves, phase):
     clock = column(waves, "v(clk)")
     vdd = 2 * half_supply(waves)
     if phase == "p1":
-        return crossings(time, clock, 0.9 * vdd, rising=False) - EDGE_MARGIN_S
+        return crossings(time, clock, 0.9 * vdd, rising=False) - margin
     if phase == "p2":
-        return crossings(time, clock, 0.1 * vdd, rising=True) - EDGE_MARGIN_S
+        return crossings(time, clock, 0.1 * vdd, rising=True) - margin
     raise MeasureError(f"no phase {phase}")
 
 
@@ -246,6 +248,106 @@ def phase1_ends_after_reset(waves, count):
     return sample(column(waves, "time"), column(waves, "v(out1)"), ends[:count])
 
 
+# ---------------------------------------------------------------- feedback packets
+def integrator_halves(waves, start=None, periods=PERIODS_SETTLE + PERIODS_MEASURED, node="v(xdut.out1)",
+                      margin=EDGE_MARGIN_S, bit_margin=BIT_MARGIN_S):
+    """y1 = out1 - vcm at the end of both phases, and the bit, of every period
+    after start (the reset release unless given).
+
+    Period k runs from its phase 1 to the k-th rising clock edge after start.
+    Its bit is the comparator's decision, read 100 ns before that edge: A
+    took its packet from it in phase 2, and B takes it in phase 1 of period
+    k + 1."""
+    time = column(waves, "time")
+    out1 = column(waves, node)
+    bit = column(waves, "v(bit)")
+    if start is None:
+        start = reset_release(waves)
+    ends1 = phase_ends(waves, "p1", 0.0)
+    ends2 = phase_ends(waves, "p2", 0.0)
+    ends1, ends2 = ends1[ends1 > start], ends2[ends2 > start]
+
+    # a start in phase 2 leaves the first edge without its phase 1
+    if ends2.size and (ends1.size == 0 or ends2[0] < ends1[0]):
+        ends2 = ends2[1:]
+    if ends2.size < periods:
+        raise MeasureError(f"{ends2.size} periods after {start * 1e6:.3f} us, {periods} needed")
+    ends2 = ends2[:periods]
+    ends1 = ends1[:periods]
+    after_previous = np.concatenate([[start], ends2[:-1]])
+    if ends1.size < periods or np.any(ends1 >= ends2) or np.any(ends1 <= after_previous):
+        raise MeasureError("the clock edges do not alternate")
+
+    half = half_supply(waves)
+    return {"y1a": sample(time, out1, ends1 - margin) - half,
+            "y1b": sample(time, out1, ends2 - margin) - half,
+            "bit": (sample(time, bit, ends2 - bit_margin) > half).astype(float),
+            "ends1": ends1, "ends2": ends2}
+
+
+def fit(target, columns):
+    """Least-squares fit; the coefficients and what it leaves."""
+    matrix = np.column_stack(columns)
+    coefficients, *_ = np.linalg.lstsq(matrix, target, rcond=None)
+    return coefficients, target - matrix @ coefficients
+
+
+def dc_terms(bit, y1):
+    return [np.ones_like(y1), bit, y1, y1 ** 2, y1 ** 3, bit * y1]
+
+
+def packet_fit(target, bit, columns, what):
+    """Residuals of one half's transfers from a fit made twice, the second
+    time without the transfers more than WRONG_PACKET_V off the first. A
+    wrong packet is 2 a Vref off, so the first fit bends towards it.
+
+    A DC input can hold the loop in a short limit cycle, where the terms are
+    not independent and the bit's coefficient means nothing, so the size of
+    the packet is taken from the transfers of either bit instead."""
+    ones, zeros = target[bit > 0.5], target[bit < 0.5]
+    if ones.size == 0 or zeros.size == 0:
+        raise MeasureError(f"{what}: the bit never changes")
+    # the packets of bits 1 and 0 lie 2 a Vref apart
+    check_packets(abs(float(np.median(ones) - np.median(zeros))), 2, f"{what} packet")
+
+    # Scaled columns and a cut at 1e-6 of the largest singular value keep
+    # nearly dependent terms from fitting microvolts with huge coefficients.
+    matrix = np.column_stack([np.asarray(term, dtype=float) for term in columns])
+    matrix = matrix / np.maximum(np.max(np.abs(matrix), axis=0), 1e-12)
+    first = target - matrix @ np.linalg.lstsq(matrix, target, rcond=1e-6)[0]
+    kept = np.abs(first) <= WRONG_PACKET_V
+    if np.count_nonzero(kept) < target.size // 2:
+        raise MeasureError(f"{what}: {np.count_nonzero(~kept)} of {target.size} transfers "
+                           f"lie more than {WRONG_PACKET_V * 1e3:g} mV from the first fit")
+    return target - matrix @ np.linalg.lstsq(matrix[kept], target[kept], rcond=1e-6)[0]
+
+
+def wrong_packets(waves, start=None, periods=PERIODS_SETTLE + PERIODS_MEASURED):
+    """Transfers of the first integrator more than WRONG_PACKET_V from the
+    packet fitted to the bit and the previous half's y1, in both halves.
+
+    The integrating capacitor is reversed between the halves, so
+
+        end of phase 1:  y1a[k] = -y1b[k-1] + terms(bit[k-1], y1b[k-1])
+        end of phase 2:  y1b[k] = -y1a[k]   + terms(bit[k],   y1a[k])
+
+    The DC input folds into the constant. Returns the count, the number of
+    transfers checked, the largest residual among the transfers not counted
+    and the wrong transfers as (clock edge ending the phase, phase, residual)."""
+    r = integrator_halves(waves, start, periods)
+    i = np.arange(1, periods)
+    first = packet_fit(r["y1a"][i] + r["y1b"][i - 1], r["bit"][i - 1],
+                       dc_terms(r["bit"][i - 1], r["y1b"][i - 1]), "phase 1")
+    second = packet_fit(r["y1b"][i] + r["y1a"][i], r["bit"][i],
+                        dc_terms(r["bit"][i], r["y1a"][i]), "phase 2")
+    residual = np.column_stack([first, second]).ravel()
+    wrong = np.abs(residual) > WRONG_PACKET_V
+    ends = np.column_stack([r["ends1"][i], r["ends2"][i]]).ravel()
+    found = [(float(ends[index]), int(index % 2) + 1, float(residual[index])) for index in np.nonzero(wrong)[0]]
+    largest = float(np.max(np.abs(residual[~wrong]))) if np.any(~wrong) else 0.0
+    return int(np.count_nonzero(wrong)), residual.size, largest, found
+
+
 # ---------------------------------------------------------------- swing
 def settled_extremes(waves, node):
     """Lowest and highest settled value of a node over the measured periods,
@@ -276,6 +378,10 @@ def run_density(folder):
     lost, checked = lost_packets(waves)
     print(f"phases_checked = {checked}")
     print(f"lost_packets = {lost}")
+    wrong, checked, largest, _ = wrong_packets(waves)
+    print(f"transfers_checked = {checked}")
+    print(f"wrong_packets = {wrong}")
+    print(f"packet_residual_mv = {largest * 1e3:.4f}")
     for node in ("out1", "out2"):
         low, high = settled_extremes(waves, f"v(xdut.{node})")
         print(f"{node}_min = {low:.6f}")

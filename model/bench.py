@@ -203,6 +203,7 @@ def run_agreement(folder):
     del logs
 
     worst = 0.0
+    wrong_total = 0
     for level, path in zip(AGREEMENT_LEVELS, decks):
         waves = measure.read_waves(os.path.join(os.path.dirname(path), "modulator.txt"))
         vin, applied = measure.dc_level(waves)
@@ -216,7 +217,11 @@ def run_agreement(folder):
         print(f"density_model_{tag} = {model_density[level]:.6f}")
         print(f"error_{tag}_pct = {error:.6f}")
         worst = max(worst, error)
+        wrong, _, _, _ = measure.wrong_packets(waves)
+        print(f"wrong_packets_{tag} = {wrong}")
+        wrong_total += wrong
     print(f"error_pct = {worst:.6f}")
+    print(f"wrong_packets = {wrong_total}")
 
 
 COMMANDS = {"sine": run_sine, "agreement": run_agreement, "record": run_record}

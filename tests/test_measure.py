@@ -33,6 +33,41 @@ def clock_and_reset(periods, release_period=4.25, points=64):
     return time, clock, reset
 
 
+def integrator_waves(time, decisions, level, flipped=(), scaled=None, late=()):
+    """out1 and bit of an ideal first integrator fed with the given decisions.
+
+    The bit of period k is held from 50 ns into its phase 2 to 50 ns into the
+    next phase 2. A takes its packet from it in phase 2 and B in the next
+    phase 1, each a (x - Vref s) with s = 2 bit - 1, and out1 settles 100 ns
+    into the phase, reversed in phase 1. A (period, phase) in flipped takes
+    the other reference, one in scaled has its packet multiplied, and one in
+    late lands only after the end of its phase."""
+    gain, vref = 1 / 7, 0.4
+    scaled = scaled or {}
+    sign = 2 * np.asarray(decisions, dtype=float) - 1
+    charge, halves, pending = 0.0, [], 0.0
+    for period in range(len(decisions)):
+        for phase in (1, 2):
+            if period >= 4:
+                used = sign[period - 1] if phase == 1 else sign[period]
+                if (period, phase) in flipped:
+                    used = -used
+                packet = gain * (level * vref - vref * used) * scaled.get((period, phase), 1.0)
+                charge += pending
+                pending = 0.0
+                if (period, phase) in late:
+                    pending = packet
+                else:
+                    charge += packet
+            halves.append(-charge if phase == 1 else charge)
+    halves = np.array(halves)
+    index = np.floor((time - 100e-9) / (PERIOD / 2)).astype(int)
+    out1 = np.where(index < 0, 0.0, halves[np.clip(index, 0, halves.size - 1)]) + VDD / 2
+    held = np.floor((time - PERIOD / 2 - 50e-9) / PERIOD).astype(int)
+    bit = np.where(held < 0, 0.0, np.asarray(decisions, dtype=float)[np.clip(held, 0, len(decisions) - 1)]) * VDD
+    return out1, bit
+
+
 # ---------------------------------------------------------------- density
 def test_density_of_constant_streams():
     assert measure.triangular_density(np.ones(512)) == pytest.approx(1.0)
@@ -99,13 +134,12 @@ def test_modulator_bits_need_the_whole_record():
 def test_density_command_end_to_end(tmp_path, capsys):
     periods = 4 + 64 + 512 + 1
     time, clock, reset = clock_and_reset(periods)
-    index = np.floor(time / PERIOD).astype(int)
     # three ones in four: density 0.5, input at level 0.5
-    bit = np.where(index % 4 != 0, VDD, 0.0)
+    out1, bit = integrator_waves(time, np.arange(periods) % 4 != 0, 0.5, flipped={(300, 1)})
     columns = {"time": time, "v(bit)": bit, "v(clk)": clock, "v(rst)": reset,
                "v(vdd)": np.full_like(time, VDD), "v(vin_source)": np.full_like(time, 1.1),
                "v(vcm_source)": np.full_like(time, 0.9), "v(vrefp_source)": np.full_like(time, 1.3),
-               "v(vrefn_source)": np.full_like(time, 0.5), "v(xdut.out1)": np.full_like(time, 0.9),
+               "v(vrefn_source)": np.full_like(time, 0.5), "v(xdut.out1)": out1,
                "v(xdut.out2)": np.full_like(time, 0.9), "v(xdut.ready)": ready_pulses(time, [7])}
     write_waves(tmp_path / "modulator.txt", columns)
     measure.run_density(str(tmp_path))
@@ -114,6 +148,9 @@ def test_density_command_end_to_end(tmp_path, capsys):
     assert float(printed["density"]) == pytest.approx(0.5, abs=2e-3)
     assert float(printed["error_pct"]) < 0.1
     assert printed["lost_packets"] == "1"
+    assert printed["wrong_packets"] == "1"
+    assert printed["transfers_checked"] == str(2 * (64 + 512 - 1))
+    assert float(printed["packet_residual_mv"]) < 1e-3
 
 
 def ready_pulses(time, missing):

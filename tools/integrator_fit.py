@@ -34,12 +34,6 @@ SIGNAL_POWER = 0.2 ** 2 / 2
 BEFORE_EDGE = 20e-9     # sampling instant before each clock edge
 
 
-def fit(target, columns):
-    matrix = np.column_stack(columns)
-    coefficients, *_ = np.linalg.lstsq(matrix, target, rcond=None)
-    return coefficients, target - matrix @ coefficients
-
-
 def terms(bit, vin, slope, y1):
     return [np.ones_like(vin), bit, vin, vin ** 2, vin ** 3, y1, y1 ** 2, y1 ** 3, slope,
             bit * vin, bit * vin ** 2, bit * y1]
@@ -48,19 +42,16 @@ def terms(bit, vin, slope, y1):
 def read_record(path):
     waves = measure.read_waves(path)
     time = measure.column(waves, "time")
-    out1 = measure.column(waves, "v(xdut.out1)")
     vin = measure.column(waves, "v(vin_source)")
-    bit = measure.column(waves, "v(bit)")
-    vdd = float(measure.column(waves, "v(vdd)")[0])
-    # np.interp holds the last value past the end, so a short run would read
-    # as a quiet one: refuse it
-    if time[-1] < (SETTLE + POINTS) * PERIOD:
-        raise ValueError(f"the run ends at {time[-1] * 1e3:.4f} ms, before the last recorded period")
+    vcm = measure.half_supply(waves)
+
+    # from phase 1 of the last settling period; a run that ends before the
+    # record's last period raises
+    halves = measure.integrator_halves(waves, start=(SETTLE - 0.75) * PERIOD, periods=POINTS + 1,
+                                       margin=BEFORE_EDGE, bit_margin=5 * BEFORE_EDGE)
+    y1a, y1b = halves["y1a"], halves["y1b"]
+    bits = 2 * halves["bit"] - 1
     k = np.arange(SETTLE - 1, SETTLE + POINTS)
-    vcm = vdd / 2
-    y1a = np.interp(k * PERIOD + PERIOD / 2 - BEFORE_EDGE, time, out1) - vcm
-    y1b = np.interp((k + 1) * PERIOD - BEFORE_EDGE, time, out1) - vcm
-    bits = np.where(np.interp((k + 1) * PERIOD - 5 * BEFORE_EDGE, time, bit) > vcm, 1.0, -1.0)
 
     def vin_at(fraction, shift=0.0):
         return np.interp(k * PERIOD + fraction * PERIOD + shift, time, vin) - vcm
@@ -74,10 +65,10 @@ def read_record(path):
 def analyse(path):
     r = read_record(path)
     i = np.arange(1, POINTS + 1)
-    ca, ra = fit(r["y1a"][i] + r["y1b"][i - 1],
-                 terms(r["bit"][i - 1], r["vin_a"][i], r["slope_a"][i], r["y1b"][i - 1]))
-    cb, rb = fit(r["y1b"][i] + r["y1a"][i],
-                 terms(r["bit"][i], r["vin_b"][i], r["slope_b"][i], r["y1a"][i]))
+    ca, ra = measure.fit(r["y1a"][i] + r["y1b"][i - 1],
+                         terms(r["bit"][i - 1], r["vin_a"][i], r["slope_a"][i], r["y1b"][i - 1]))
+    cb, rb = measure.fit(r["y1b"][i] + r["y1a"][i],
+                         terms(r["bit"][i], r["vin_b"][i], r["slope_b"][i], r["y1a"][i]))
     # gain from vin to the end of the period, through both halves
     gain = cb[2] + (cb[5] - 1) * ca[2]
     error = (rb + (cb[5] - 1) * ra) / gain
