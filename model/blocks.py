@@ -447,7 +447,7 @@ echo "probe_count = $&step"
 def comparator_deck():
     replacements = {"@HALF@": repr(WINDOW_V / 2), "@WIDTH@": repr(WINDOW_V),
                     "@SHIFTS@": str(SHIFTS), "@BISECTIONS@": str(BISECTIONS),
-                    "@STOP@": "500n", "@SETTLE@": "100n"}
+                    "@STOP@": "450n", "@SETTLE@": "100n"}
     body = COMPARATOR_DECK
     for key, value in replacements.items():
         body = body.replace(key, value)

@@ -136,7 +136,8 @@ class Schedule:
     reached Ci1 as 7 mV of y1 after the release.
 
     Pole: reset at P, one preset bit, then alternating bits from 1, with
-    out1 read at the end of every phase 1 from P + 1 on."""
+    out1 read at the end of every phase 1 from P + 1 on. The run stops at
+    the last reading."""
 
     def __init__(self):
         self.packets = []
@@ -149,7 +150,7 @@ class Schedule:
         for preset in (0, 1):
             self.poles.append((period, preset))
             period += POLE_PERIODS + 2
-        self.stop_s = (period + 0.25) * PERIOD_S
+        self.stop_s = (period - 0.5) * PERIOD_S
 
     def resets(self):
         starts = [period for period, _, _ in self.packets] + [period for period, _ in self.poles]

@@ -79,6 +79,14 @@ def test_packet_rows_read_a_then_b_with_their_orientations():
         assert b == pytest.approx(0.03)
 
 
+def test_schedule_stops_at_the_last_pole_reading():
+    schedule = integrator.Schedule()
+    last_period = schedule.poles[-1][0]
+    last_reading = (last_period + 1.5 + integrator.POLE_PERIODS) * integrator.PERIOD_S - integrator.MARGIN_S
+    assert schedule.stop_s > last_reading
+    assert schedule.stop_s - last_reading == pytest.approx(integrator.MARGIN_S)
+
+
 # ---------------------------------------------------------------- settling
 def test_settling_residue_recovers_both_terms():
     linear, cubic = -2e-4, 5e-3
