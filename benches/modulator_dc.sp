@@ -33,17 +33,30 @@ xdut      vin vcm vrefp vrefn clk rst bit vdd 0  sd2_modulator
 vload     vdd_load      0      {vdd}
 xload     bit 0 0 vdd_load vdd_load bit_load  sky130_fd_sc_hd__inv_1
 
-* trtol = 1 keeps the steps short across the comparator's decisions. At the
-* default, ngspice stepped over the clock edges in about 1 ns; at ff, level
-* 0.5, one period in 512 took B's packet from the wrong reference (114 mV off
-* in out1) and moved the density error from 0.237% to 0.116%, where trtol = 1
-* had no such period (note 'modulator_dc: a packet lost to the time step').
-* It costs three times the CPU time. The looser absolute tolerances saved a
-* tenth of the CPU time of a 20-period run (measured with bypass on). Device
-* bypass is left off: at ff it let internal nodes of the delay cells bounce by
-* 20 mV and multiplied the time points by six. KLU solves the same steps as
-* Sparse in nine tenths of the time (30 periods at ff, out1 within 15 uV).
-.options abstol=1e-11 vntol=1e-5 trtol=1 klu
+* ---------------------------------------------------------------- step control
+* Breakpoints every 0.5 ns from 1.5 to 11.5 ns after each rising clock edge,
+* where phase 2 ends, Ci1 is reversed and B's packet arrives. ngspice cuts
+* its step at each one, so the start of phase 1 is taken in short steps and
+* the rest of the period at the default trtol. At the default alone, B's
+* packet came out 0.3% large at ff and moved the density by 0.034% of full
+* scale; trtol = 1 everywhere costs three times the CPU time (note
+* 'modulator_dc: a packet lost to the time step'). These sources drive
+* nothing but their resistors.
+vstep0    step0         0      pulse(0 1 1.5n 0.5n 0.5n 0.5n {per})
+rstep0    step0         0      1k
+vstep1    step1         0      pulse(0 1 3.5n 0.5n 0.5n 0.5n {per})
+rstep1    step1         0      1k
+vstep2    step2         0      pulse(0 1 5.5n 0.5n 0.5n 0.5n {per})
+rstep2    step2         0      1k
+vstep3    step3         0      pulse(0 1 7.5n 0.5n 0.5n 0.5n {per})
+rstep3    step3         0      1k
+vstep4    step4         0      pulse(0 1 9.5n 0.5n 0.5n 0.5n {per})
+rstep4    step4         0      1k
+
+* Device bypass is left off: at ff it let internal nodes of the delay cells
+* bounce by 20 mV and multiplied the time points by six. KLU solves the same
+* steps as Sparse in nine tenths of the time.
+.options abstol=1e-11 vntol=1e-5 klu
 
 .save v(bit) v(clk) v(rst) v(vdd) v(vin_source) v(vcm_source) v(vrefp_source) v(vrefn_source)
 +     v(xdut.out1) v(xdut.out2) v(xdut.ready) i(vdd)

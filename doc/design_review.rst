@@ -5,7 +5,8 @@ Design review
 The plan was reviewed before design by reviewers who had only the
 specification and the plan. Findings R1 to R8 came from that review and C1 to
 C3 from a second reading of the plan. F1 to F3 came from a review of the
-first transistor modulator, read as netlists and waveforms. Every finding
+first transistor modulator, read as netlists and waveforms, and T1 from a
+review of the plan's CPU budget against the first full build. Every finding
 below held for the design as it stood. The table gives the failing case, its
 severity, the fix taken and the bench or run that covers it here.
 
@@ -139,3 +140,23 @@ severity, the fix taken and the bench or run that covers it here.
      - None beyond F1; the level sweep is repeated after the fix.
      - make levels (modulator_dc at the function levels and eight between
        them at tt), recorded in the datasheet.
+   * - T1
+     - The plan set CI at about 200 CPU-minutes, but the first full build
+       cost about 520. Sixteen transistor modulator runs took 20 to 22
+       CPU-minutes each at trtol = 1. At the default step they took 7 to 8,
+       but twice took a feedback packet from the wrong reference, which
+       lost_packets does not count, so a check of every packet would fail
+       at random.
+     - serious (budgets)
+     - Every transfer of the first integrator in every transistor
+       modulator run is read against the bit and the level, and a transfer
+       more than 10 mV from the fitted packet is counted. The step is
+       loosened only where that count is zero at all thirteen transistor
+       conditions of CI and the densities stay within 0.01% of full scale
+       of the trtol = 1 runs. The CPU time of each kind of run is measured
+       and recorded, and CI is timed on two cores.
+     - Rows wrong_packets, wrong_packets_typical and
+       wrong_packets_agreement (benches/measure.py, tests/test_packets.py
+       on excerpts in tests/cases); row comparator_hold; the step
+       validation in the note 'modulator_dc: a packet lost to the time
+       step'; the CPU table and the two-core wall time in the README.

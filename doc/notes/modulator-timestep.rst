@@ -71,9 +71,59 @@ came out):
   still in phase 2 with the clock high, the latch fell over to 0, which is
   the bit the record read.
 
-The comparator bench decides 0.1 mV of either sign correctly at trtol = 1,
-so a wrong decision at 80 mV is an integration error, not the circuit. It
-does show that a wrong latched state is held only weakly against a large
-input of the other sign. lost_packets counts only A's packets that never
+The comparator bench decides every level of 10 mV and more of either sign
+correctly at trtol = 1 (its threshold lies at +5 to +7 mV, so levels from
++0.1 to +3 mV read 0), so a wrong decision at 80 mV is an integration
+error, not the circuit. The hold cases of comparator_decision later showed
+that a decided state is held against a 300 mV step of out2 to the other
+side at every corner (note 'Comparator: holding the bit after ready has
+risen'), so the fall-over belongs with that run's wrong decision. lost_packets counts only A's packets that never
 came, and would not see either case; the period-by-period read of every
 transfer was made by hand on these runs and is not part of CI.
+
+Breakpoints at the start of phase 1
+===================================
+
+With the transfer check in measure.py (wrong_packets), the default step
+was run again at ff, levels -0.5, 0 and 0.5, and at tt, level 0.6, with
+KLU (copies of the modulator_dc decks, ngspice by hand, 2026-12-24). No
+transfer was wrong and no packet lost, but at ff the largest transfer left
+by the fit was 1.2 mV, against 0.19 mV at trtol = 1, and at level 0.5 the
+density error read 0.2705% against 0.237% at trtol = 1, 0.034% of full
+scale away. The fit of each half over 24 periods at ff, level 0.5, put the
+difference in phase 1. At the default B's packet read 114.33 mV and the
+constant -86.25 mV, against 113.98 mV and -85.92 mV at trtol = 1. Phase 2
+agreed within 0.03 mV. Phase 1 starts with the end of phase 2, the
+reversal of Ci1 and B's packet, all within about 10 ns of the rising clock
+edge, and ngspice crossed that window in steps of 0.3 ns and more.
+
+The deck now places a breakpoint every 0.5 ns from 1.5 to 11.5 ns after
+each rising clock edge, from five pulse sources that drive only their
+resistors, and keeps the default trtol elsewhere. In 30-period copies at
+ff this took about 1.5 times the Newton iterations of the default, where
+trtol = 1 took 3.1 times, Gear integration 2.1 times and trtol = 3 2.0
+times. A comb after both edges cost 1.8 times. A maximum step of 1 us in
+place of 100 ns saved a fifth of the default's time but lost one A packet
+in 30 periods, so the maximum step stays at 100 ns.
+
+The thirteen transistor conditions of CI (modulator_dc's seven, and the
+three levels of model_agreement at each corner) were run with the
+breakpoints, on copies of the decks by hand (2026-12-24). Every run read
+wrong_packets = 0 and lost_packets = 0, and no transfer lay more than
+2.1 mV from its fit. The densities are compared below with trtol = 1 runs:
+the six levels at tt of the make levels run recorded in the datasheet
+(section 8, Sparse solver), ff level 0.5 of the CI run of commit ec0d7f9,
+and the rest from runs at trtol = 1 made for this comparison.
+
+=====  ======  ==========  ==========  ============
+Corner Level   trtol = 1   Breakpoints Difference
+                                       (% of FS)
+=====  ======  ==========  ==========  ============
+tt     -0.6    -0.604086   -0.604146   0.0030
+tt     -0.5    -0.503526   -0.503587   0.0031
+tt     -0.25   -0.251946   -0.252067   0.0061
+tt     0.25    +0.251034   +0.251003   0.0015
+tt     0.5     +0.502614   +0.502523   0.0045
+tt     0.6     +0.603204   +0.603082   0.0061
+ff     0.5     +0.504740   +0.504590   0.0075
+=====  ======  ==========  ==========  ============
