@@ -229,12 +229,26 @@ settle_us              currents stay within 1% of the values of a second
                        the run fails if they never get there
 modulator_dc           count of phases 2 after reset, of 576, in which
 lost_packets           ready never rose, so A's reference packet was lost
+modulator_dc           count of transfers of the first integrator, of 1,150
+wrong_packets          (both phases of the 575 periods after the first),
+                       whose change of y1 lies more than 10 mV from the
+                       packet fitted to the recorded bit and the previous
+                       half's y1. y1 is read 10 ns before each clock edge.
+                       A packet from the wrong reference is 114 mV off. The
+                       run fails if the packets of the two bits are not
+                       2a Vref apart within 10%. model_agreement prints the
+                       same count over its three transistor runs
 comparator_decision    clock (clkc at vdd/2) to ready (at vdd/2), worst over
 ready_ns               20 decisions from 0.1 mV to 300 mV of both signs, inp
                        driven by ota2 with the bias cell inside
                        integrator2_network held in phase 2; a ready that
                        never rises is found in a later period and reads
                        microseconds
+comparator_decision    count of two hold cases (a decision near the
+hold_changes           threshold, then out2 stepped 300 mV to the other
+                       side 100 ns after the clock) in which q or qb
+                       crossed vdd/2 between the rise of ready and the end
+                       of phase 2; a case that cannot be measured counts
 phase_timing           the smaller of the two gaps between a delayed phase
 nonoverlap_ns          turning off and the other phase turning on, each edge
                        taken where both the phase and its complement have

@@ -18,12 +18,12 @@ KINDS = [
     ("transistor modulator runs", r"/modulator_dc/|/transistors_[+-]"),
     ("model characterisations", r"/model_sine/|/model_agreement/|/model_record/"),
     ("offset samples", r"/integrator1_offset/"),
-    ("faults", r"/faults?/"),
+    ("faults", r"/faults?/|/var/tmp/signoff-"),
     ("decimator flow", r"decimator_flow|/flow/|openroad|yosys"),
     ("decimator bench", r"decimator_bench"),
     ("other spec runs", r"/spec/"),
     ("DRC, LVS and extraction", r"/cells/|/drc|/lvs|netgen|klayout|magic.*signoff"),
-    ("layout and tables", r"build/layout|gmid|layout/"),
+    ("layout and tables", r"build/layout|gmid|layout/|sky130_fd_pr__\w+_(tt|ss|ff)\.sp"),
     ("unit tests", r"pytest"),
 ]
 
@@ -38,15 +38,27 @@ def kind_of(row):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    parser.add_argument("table", help="CSV written by tools/cpu_watch.py")
+    parser.add_argument("tables", nargs="+", help="CSV files written by tools/cpu_watch.py")
+    parser.add_argument("--skip", action="append", default=[],
+                        help="leave out processes whose folder starts with this (repeatable)")
     arguments = parser.parse_args()
     totals, counts, others = defaultdict(float), defaultdict(int), defaultdict(float)
-    with open(arguments.table, newline="") as handle:
-        rows = list(csv.DictReader(handle))
+    # a process seen by two watchers counts once, at its larger reading
+    latest = {}
+    for table in arguments.tables:
+        with open(table, newline="") as handle:
+            for row in csv.DictReader(handle):
+                if row["pid"] not in latest or float(row["cpu_s"]) > float(latest[row["pid"]]["cpu_s"]):
+                    latest[row["pid"]] = row
+    rows = list(latest.values())
     if not rows:
-        print(f"cpu_table.py: {arguments.table} holds no process", file=sys.stderr)
+        print("cpu_table.py: the tables hold no process", file=sys.stderr)
         return 1
+    skipped = 0
     for row in rows:
+        if any(row["folder"].startswith(prefix) for prefix in arguments.skip):
+            skipped += 1
+            continue
         kind = kind_of(row)
         seconds = float(row["cpu_s"])
         totals[kind] += seconds
@@ -60,6 +72,8 @@ def main():
         if kind in totals:
             print(f"| {kind} | {counts[kind]} | {totals[kind] / 60:.1f} |")
     print(f"| total | {sum(counts.values())} | {sum(totals.values()) / 60:.1f} |")
+    if skipped:
+        print(f"cpu_table.py: {skipped} processes left out by --skip", file=sys.stderr)
     for folder, seconds in sorted(others.items(), key=lambda item: -item[1])[:10]:
         print(f"other: {seconds / 60:.2f} min in {folder}", file=sys.stderr)
     return 0

@@ -16,8 +16,9 @@ import csv
 import os
 import time
 
-TOOLS = ("ngspice", "iverilog", "vvp", "openroad", "yosys", "yosys-abc", "magic", "netgen",
-         "klayout", "python3", "python", "sta")
+# the shell scripts magic and netgen run magicexec and netgenexec
+TOOLS = ("ngspice", "iverilog", "vvp", "openroad", "yosys", "yosys-abc", "magicexec", "netgenexec",
+         "klayout", "python3", "python", "sta", "make", "bash", "sh", "tclsh")
 
 
 def read_process(pid, ticks):

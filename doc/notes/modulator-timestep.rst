@@ -99,10 +99,11 @@ edge, and ngspice crossed that window in steps of 0.3 ns and more.
 
 The deck now places a breakpoint every 0.5 ns from 1.5 to 11.5 ns after
 each rising clock edge, from five pulse sources that drive only their
-resistors, and keeps the default trtol elsewhere. In 30-period copies at
-ff this took about 1.5 times the Newton iterations of the default, where
-trtol = 1 took 3.1 times, Gear integration 2.1 times and trtol = 3 2.0
-times. A comb after both edges cost 1.8 times. A maximum step of 1 us in
+resistors, and keeps the default trtol elsewhere. It takes about 1.6
+times the Newton iterations per period of the default step (full runs
+against a 30-period copy at ff). In 30-period copies at ff, trtol = 1 took
+3.1 times, Gear integration 2.1 times, trtol = 3 2.0 times and a comb after
+both clock edges 1.8 times. A maximum step of 1 us in
 place of 100 ns saved a fifth of the default's time but lost one A packet
 in 30 periods, so the maximum step stays at 100 ns.
 
@@ -112,18 +113,38 @@ breakpoints, on copies of the decks by hand (2026-12-24). Every run read
 wrong_packets = 0 and lost_packets = 0, and no transfer lay more than
 2.1 mV from its fit. The densities are compared below with trtol = 1 runs:
 the six levels at tt of the make levels run recorded in the datasheet
-(section 8, Sparse solver), ff level 0.5 of the CI run of commit ec0d7f9,
-and the rest from runs at trtol = 1 made for this comparison.
+(section 8, Sparse solver), ff level 0.5 of the CI run of commit ec0d7f9
+(error 0.237%), and six runs at trtol = 1 with KLU made for this
+comparison, which also read no wrong packet, with no transfer more than
+0.07 mV from its fit.
 
-=====  ======  ==========  ==========  ============
-Corner Level   trtol = 1   Breakpoints Difference
-                                       (% of FS)
-=====  ======  ==========  ==========  ============
-tt     -0.6    -0.604086   -0.604146   0.0030
-tt     -0.5    -0.503526   -0.503587   0.0031
-tt     -0.25   -0.251946   -0.252067   0.0061
-tt     0.25    +0.251034   +0.251003   0.0015
-tt     0.5     +0.502614   +0.502523   0.0045
-tt     0.6     +0.603204   +0.603082   0.0061
-ff     0.5     +0.504740   +0.504590   0.0075
-=====  ======  ==========  ==========  ============
+=====  ======  ==========  ===========  ============
+Corner Level   trtol = 1   Breakpoints  Difference
+                                        (% of FS)
+=====  ======  ==========  ===========  ============
+tt     -0.6    -0.604086   -0.604146    0.0030
+tt     -0.5    -0.503526   -0.503587    0.0031
+tt     -0.25   -0.251946   -0.252067    0.0061
+tt     0       -0.000426   -0.000578    0.0076
+tt     0.25    +0.251034   +0.251003    0.0015
+tt     0.5     +0.502614   +0.502523    0.0045
+tt     0.6     +0.603204   +0.603082    0.0061
+ss     -0.5    -0.501003   -0.501064    0.0030
+ss     0       -0.000274   -0.000304    0.0015
+ss     0.5     +0.500547   +0.500547    0.0000
+ff     -0.5    -0.506171   -0.506323    0.0076
+ff     0       -0.000730   -0.000851    0.0061
+ff     0.5     +0.504740   +0.504590    0.0075
+=====  ======  ==========  ===========  ============
+
+Every difference is within 0.01% of full scale, the worst 0.0076% (tt
+and ff). The runs at trtol = 1 took 1.23 to 1.42 million Newton
+iterations and those with the breakpoints 0.61 to 0.68 million.
+
+A comb after both clock edges was started at the same thirteen conditions
+and stopped unfinished once the comb after the rising edge alone had
+passed, so only its cost on 30 periods is known. In the clean-clone CI run
+of commit 5a348a3, pinned to two cores, one modulator_dc run with the
+breakpoints took 7.6 to 8.6 CPU-minutes, against about 17 at trtol = 1
+(by the ratio of Newton iterations of the full runs above, 2.0 to 2.2)
+and 5.5 at the default alone (ff, level 0.5, by hand).
