@@ -52,21 +52,20 @@ netlist stands in every bench. The top cell has the ports below.
 
 ## 2 Results
 
-The figures below come from one run of `bash .ci/run` in a clean clone of
-commit ec0d7f9, started on 2026-12-23, with an empty HOME (the earlier run
-on c36e3e3 gave the same figures to the digits shown), in which
-signoff/integrator1.toml and signoff/modulator.toml both ended SIGNOFF PASS
-and signoff/pending was empty. The first integrator and ota1 are simulated
-from their extracted layout and every other block from its schematic
-(signoff's table says "on the schematic" for every row of a configuration
-of kind models). The worst value over the row's corners, levels and samples
-is given.
+The figures below come from one run of `taskset -c 0,1 bash .ci/run` in a
+clean clone of commit 5a348a3, started on 2026-12-24 with an empty HOME,
+in which signoff/integrator1.toml and signoff/modulator.toml both ended
+SIGNOFF PASS and signoff/pending was empty. The first integrator and ota1 are
+simulated from their extracted layout and every other block from its
+schematic (signoff's table says "on the schematic" for every row of a
+configuration of kind models). The worst value over the row's corners,
+levels and samples is given.
 
 | Row | Limit | Worst (where) | Source | Status |
 |---|---|---|---|---|
 | analog_power | at most 36 uW | 24.71 uW (tt, level 0.5) | extracted core | met |
-| function_typical | at most 0.5% | 0.204% (tt, level -0.6) | extracted core | met |
-| function_corners | at most 0.5% | 0.237% (ff, level 0.5) | extracted core | met |
+| function_typical | at most 0.5% | 0.207% (tt, level -0.6) | extracted core | met |
+| function_corners | at most 0.5% | 0.233% (ff, level 0.5) | extracted core | met |
 | ota1_gain | at least 60 dB | 68.45 dB (ff) | extracted ota1 | met |
 | ota1_phase_margin | at least 60 deg | 86.9 deg (ff) | extracted ota1 | met |
 | settling | at most 0.1% | 0.084% (ss) | extracted core | met |
@@ -87,6 +86,8 @@ is given.
 | comparator_ready (own row) | at most 50 ns | 5.60 ns (ss) | schematic | met |
 | lost_packets, both rows (own) | 0 | 0 (every corner and level) | extracted core | met |
 | phase_gap (own row) | at least 0.5 ns | 0.689 ns (ff) | schematic | met |
+| comparator_hold (own row) | 0 | 0 (every corner, both bits) | schematic | met |
+| wrong_packets, all three rows (own) | 0 | 0 (every corner and level, and the nine agreement runs) | extracted core | met |
 
 The five planted faults were caught: two in the drawn core by LVS, the
 comparator's ready gate by comparator_ready, ota2's output cascode by the
@@ -128,40 +129,72 @@ results are recorded in the datasheet.
 | `make decimator` | the decimator's testbench and flow |
 | `make plots` | the datasheet's plots from the runs above and from `signoff run` |
 
-One modulator_dc run on the extracted first integrator takes 20 to 24
-minutes of CPU time with trtol = 1 (note 'modulator_dc: a packet lost to
-the time step'). CI holds sixteen such runs: the seven of modulator_dc and
-the nine of model_agreement (three levels at each corner), about 350
-CPU-minutes, against about 170 for everything else (fifteen model
-characterisations of 5 to 7 CPU-minutes, 90 offset samples, the pole runs,
-the decimator flow and the faults). That is about an hour on 8 cores. A
-clean-clone run alone on the machine took 3291 s (commit d629d37, with
-KLU in the modulator decks; 4064 s before it, on commit 5feefc0); the run
-named in section 2 took 5312 s, because four runs of make sine shared the
-machine with it. The default trtol would cut the transistor runs to a
-third and trtol = 3 to about two thirds, but each gave one feedback
-packet from the wrong reference in one run (the default at ff, trtol = 3
-at ss; same note), so CI stays at about twice the 30 minutes that it aims
-at.
+### 3.1 CI time
+
+CI holds sixteen transistor modulator runs on the extracted first
+integrator: the seven of modulator_dc and the nine of model_agreement
+(three levels at each corner). Each run places breakpoints every 0.5 ns in
+the first 11.5 ns of phase 1 and otherwise steps at the default trtol, in
+place of trtol = 1 everywhere. That step was accepted after the thirteen
+transistor conditions of CI read no wrong or lost packet and densities
+within 0.01% of full scale of the trtol = 1 runs (note 'modulator_dc: a
+packet lost to the time step').
+
+The CPU time by kind of run is given below. The after column was sampled
+from /proc by tools/cpu_watch.py during the clean-clone CI run of commit
+5a348a3 pinned to two cores, and summed by tools/cpu_table.py; magic and
+netgen of the drawn core are taken from signoff's report of the same run.
+The before column is the same count of runs at the per-run CPU time of the
+decks of commit 96b8057. For the transistor runs that is about 17
+CPU-minutes at trtol = 1, from the after run's modulator_dc runs (7.6 to
+8.6 CPU-minutes) times the ratio of Newton iterations of full runs at
+trtol = 1 and with the breakpoints (2.0 to 2.2, note 'modulator_dc: a
+packet lost to the time step'). The characterisation lost about 2% (note
+'Model characterisation: CPU cost'), and the other decks are unchanged.
+
+| Kind of run | Runs | Before (CPU min) | After (CPU min) |
+|---|---|---|---|
+| transistor modulator runs: modulator_dc | 7 | about 120 | 57.8 |
+| transistor modulator runs: model_agreement | 9 | about 155 | 104.9 |
+| model characterisations | 15 | about 89 | 87.6 (with the ota2 fault's) |
+| offset samples | 90 | 29 | 29.0 |
+| other spec runs (ac, settling, pole, bias, phases, comparator) | 22 | 11.2 | 11.2 |
+| faults (decimator, comparator, ota2 cascode, two LVS) | 5 | 2.0 | 2.0 |
+| decimator bench and flow | 2 | 0.1 (flow not sampled) | 0.1 (flow not sampled) |
+| layout, gm/ID tables, DRC, LVS, extraction, pytest | | 4.4 | 4.4 |
+| total | | about 410 | 297.0 |
+
+The clean-clone run of commit 5a348a3 with an empty HOME, pinned to two
+cores (`taskset -c 0,1 bash .ci/run`), was green and took 9129 s (152
+minutes; signoff's spec check alone 8707 s). That is above the 120
+minutes at which CI is stopped, so CI does not yet land on a two-core
+machine. The agreement runs cost more than the modulator_dc runs (11.7
+against 8.3 CPU-minutes each) because model_agreement starts its three
+transistor decks and its characterisation decks at once, which on two
+cores shares each core among several simulations.
 
 ## 4 Open items
 
+- CI time: 152 minutes on two cores (commit 5a348a3, section 3.1), against
+  an aim of about 110. Three attempts at the time step are recorded (the
+  default step, off by 0.034% of full scale at ff; breakpoints after the
+  rising clock edge, taken; breakpoints after both edges, costlier). What
+  holds CI is the sixteen transistor runs (163 CPU-minutes), the fifteen
+  characterisations (88), whose single-draw model figures move by more
+  than 0.1 dB with any change of the parameters, and the 90 offset
+  samples (29). A pool of simulations sized to the cores in
+  model_agreement is the next lever.
 - sndr_stretch: the model reads 82.9 dB at ss against the stretch of 86 dB.
   The ideal second-order loop with one bit reads 84.5 dB at OSR 128, so the
-  stretch waits for the multi-bit quantizer. The row is printed and gates
-  nothing.
-- CI time: about an hour on 8 cores, against an aim of about 30 minutes
-  (section 3). Sixteen transistor modulator runs at trtol = 1 take about
-  two thirds of the CPU time. The default trtol and trtol = 3 each gave a
-  feedback packet from the wrong reference in one of the CI conditions,
-  which lost_packets does not count (note 'modulator_dc: a packet lost to
-  the time step'), so the step was not loosened. Open.
+  stretch waits for the resonator and the multi-bit quantizer. The row is
+  printed and gates nothing.
 - The comparator's offset with mismatch reaches -45.9 mV (sigma 26 mV over
   the hd2 row's ten samples), above the 10 mV that the plan calls harmless.
   No row moved with it (datasheet, section 8).
-- A wrong feedback packet (one whose reference does not follow the recorded
-  bit) is found only by the period-by-period read of out1, which was made
-  on the sine records and on the step-control runs but is not part of CI.
+- The model's single-draw SNDR moves by 0.15 dB when one packet term moves
+  by 1e-9 of its value, so a cheaper characterisation cannot be shown to
+  move the model figures by less than 0.1 dB, and the characterisation was
+  only trimmed (note 'Model characterisation: CPU cost').
 
 The transistor-against-model sine comparison of the model issue is closed:
 on the mean of four 4,096-period records at tt, the transistors read SNDR
