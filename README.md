@@ -142,8 +142,10 @@ packet lost to the time step').
 
 The CPU time by kind of run is given below. The after column was sampled
 from /proc by tools/cpu_watch.py during the clean-clone CI run of commit
-5a348a3 pinned to two cores, and summed by tools/cpu_table.py; magic and
-netgen of the drawn core are taken from signoff's report of the same run.
+5a348a3 pinned to two cores, and summed by tools/cpu_table.py. The
+watcher missed magic, netgen and the flow's tools, so the layout, DRC,
+LVS, extraction and flow rows undercount them; signoff's report gives the
+drawn core's DRC, LVS and extraction 42 s of wall time.
 The before column is the same count of runs at the per-run CPU time of the
 decks of commit 96b8057. For the transistor runs that is about 17
 CPU-minutes at trtol = 1, from the after run's modulator_dc runs (7.6 to
