@@ -1,8 +1,8 @@
 * ============================================================================
 * integrator1_bench.inc -- shared fixture of the first-integrator benches
 * ============================================================================
-* The deck defines per, vin_offset and the decision sources q_source and
-* qb_source. Reset is released a quarter into phase 1 of period 4.
+* The deck defines per, vin_offset, release and the decision sources q_source
+* and qb_source. Reset is released at release periods, a quarter into phase 1.
 
 * ---------------------------------------------------------------- supply, references, input
 vdd       vdd           0      {vdd}
@@ -18,7 +18,7 @@ rvin      vin_source    vin    1k
 * ---------------------------------------------------------------- clock, reset, decision
 vclk      clk_source    0      pulse({vdd} 0 {per/2} 5n 5n {per/2-5n} {per})
 rclk      clk_source    clk    50
-vrst      rst_source    0      pwl(0 {vdd} {4.25*per} {vdd} {4.25*per+5n} 0)
+vrst      rst_source    0      pwl(0 {vdd} {release*per} {vdd} {release*per+5n} 0)
 rrst      rst_source    rst    50
 * ready rises 50 ns into phase 2, the latest decision that the comparator
 * is allowed, and falls before phase 1

@@ -8,7 +8,7 @@
 .include ip/integrator2.spice
 .include benches/integrator1_bench.inc
 
-.param per=3906.25n vin_offset=0 first_bit=0
+.param per=3906.25n vin_offset=0 first_bit=0 release=4.25
 
 * ---------------------------------------------------------------- preset v(4), then 1, 0, 1, ...
 * the repeated segment starts just after the rising edge of period 5 and

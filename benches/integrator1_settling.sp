@@ -8,7 +8,7 @@
 .include ip/integrator2.spice
 .include benches/integrator1_bench.inc
 
-.param per=3906.25n vin_offset=-0.24
+.param per=3906.25n vin_offset=-0.24 release=4.25
 
 * ---------------------------------------------------------------- bits v(4) = 1, then 0
 vq   q_source   0  pwl(0 0 {4.5*per+20n} 0 {4.5*per+25n} {vdd} {5.5*per+20n} {vdd} {5.5*per+25n} 0)

@@ -34,7 +34,7 @@ vload     vdd_load      0      {vdd}
 xload     bit 0 0 vdd_load vdd_load bit_load  sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- step control
-* Breakpoints every 0.5 ns from 1.5 to 11.5 ns after each rising clock edge,
+* Breakpoints every 0.5 ns from 1.5 to 11 ns after each rising clock edge,
 * where phase 2 ends, Ci1 is reversed and B's packet arrives. ngspice cuts
 * its step at each one, so the start of phase 1 is taken in short steps and
 * the rest of the period at the default trtol. At the default alone, B's

@@ -186,21 +186,18 @@ def transistor_deck(folder, level):
 
 
 def run_agreement(folder):
+    parameters_path, _ = characterise(folder)
+    binary = compile_model(folder, parameters_path)
+    model_density = {}
+    for level in AGREEMENT_LEVELS:
+        bits_path = os.path.join(folder, f"dc_bits_{level:+.2f}.txt")
+        run_model(binary, bits_path, [f"+settle={measure.PERIODS_SETTLE}",
+                                      f"+points={measure.PERIODS_MEASURED}", f"+level={level}"])
+        model_density[level] = measure.triangular_density(
+            spectrum.read_bits(bits_path, measure.PERIODS_MEASURED))
+
     decks = [transistor_deck(folder, level) for level in AGREEMENT_LEVELS]
-    running = [(path, *integrator.start_deck(path)) for path in decks]
-    try:
-        parameters_path, _ = characterise(folder)
-        binary = compile_model(folder, parameters_path)
-        model_density = {}
-        for level in AGREEMENT_LEVELS:
-            bits_path = os.path.join(folder, f"dc_bits_{level:+.2f}.txt")
-            run_model(binary, bits_path, [f"+settle={measure.PERIODS_SETTLE}",
-                                          f"+points={measure.PERIODS_MEASURED}", f"+level={level}"])
-            model_density[level] = measure.triangular_density(
-                spectrum.read_bits(bits_path, measure.PERIODS_MEASURED))
-    finally:
-        logs = [integrator.finish_deck(*item) for item in running]
-    del logs
+    integrator.run_decks(decks)
 
     worst = 0.0
     wrong_total = 0

@@ -86,18 +86,34 @@ def finish_deck(path, process, log):
     return text
 
 
-def run_decks(paths):
-    """Runs decks side by side; their logs, or an error once all have ended."""
-    running = [(path, *start_deck(path)) for path in paths]
-    logs, failure = [], None
-    for item in running:
+def deck_slots():
+    """Decks a bench runs at once.
+
+    signoff already runs one bench per CPU, so a bench that starts several
+    ngspice processes shares the cores with the other workers. On two cores
+    the agreement runs took 1.4 times their CPU time alone that way, so a
+    bench runs one deck at a time below four CPUs and two from four."""
+    return max(1, len(os.sched_getaffinity(0)) // 4)
+
+
+def run_decks(paths, slots=None):
+    """Runs decks, at most slots at once; their logs in order, or an error
+    once all have ended."""
+    slots = slots or deck_slots()
+    waiting, running, logs, failure = list(paths), [], {}, None
+    while waiting or running:
+        while waiting and len(running) < slots:
+            path = waiting.pop(0)
+            running.append((path, *start_deck(path)))
+        path, process, log = running.pop(0)
         try:
-            logs.append(finish_deck(*item))
+            logs[path] = finish_deck(path, process, log)
         except CharacteriseError as error:
             failure = failure or error
+            waiting.clear()
     if failure:
         raise failure
-    return logs
+    return [logs[path] for path in paths]
 
 
 def figure(text, name):

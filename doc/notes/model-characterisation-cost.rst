@@ -134,3 +134,69 @@ mismatch and saved about 0.25 s a run, under half a CPU-minute over the
 block, so the bench is unchanged. The first 4.5 periods of both runs are
 identical and are two thirds of each transient, but ngspice can't continue
 a transient from a saved state.
+
+5 Split packet and pole decks
+=============================
+
+The split of section 3 was characterised at tt, ss and ff on 2026-12-24 and
+rejected. The packets ran alone at reltol = 1e-5 with KLU and the pole alone
+at reltol = 1e-4 with KLU, as two decks from the one template, with the
+packet schedule and read points kept and the pole started at period 4. The
+settling deck was unchanged.
+
+A single model run can't judge a change of parameters, because the 1-bit
+loop is chaotic. The figures were therefore taken from 500 fixed noise seeds
+(1 to 500) of each parameter file by ``tools/model_draws.py``. The sine
+figures are those of the mean power spectrum and the DC densities are the
+means of the draws. The standard error of each difference is a paired
+jackknife over the seeds for the sine figures and the standard error of the
+per-seed differences for the densities. The standard deviation of a single
+draw's sndr_db was 0.46 dB at ss and 0.43 dB at tt.
+
+The parameters were characterised by hand with ``bench.characterise()`` on
+copies of the model_agreement folders of the CI run of commit 5a348a3 (its
+header.spice and cells.spice, and the .spiceinit of that run). The
+reference characterisation at ss with the present code reproduced that
+run's model_parameters.txt exactly. The following table compares the
+reference parameters with the split. Densities are given as differences in
+percent of full scale (100 d / 2).
+
+=====================  ===========  ===========  ==============  ==========
+Figure                 Reference    Split        Difference      Std. error
+=====================  ===========  ===========  ==============  ==========
+sndr_db, ss            82.416       82.410       -0.006          0.029
+hd2_dbc, ss            -94.795      -94.643      +0.152          0.024
+sndr_db, tt            81.907       81.843       -0.064          0.025
+hd2_dbc, tt            -96.492      -97.102      -0.611          0.030
+density -0.5, tt       -0.5034185   -0.5034100   +0.00042%       0.00006%
+density 0, tt          -0.0003515   -0.0003460   +0.00027%       0.00005%
+density +0.5, tt       +0.5026968   +0.5026978   +0.00005%       0.00005%
+density -0.5, ss       -0.5004901   -0.5004915   -0.00007%       0.00002%
+density 0, ss          +0.0003382   +0.0003383   +0.00001%       0.00001%
+density +0.5, ss       +0.5012240   +0.5012251   +0.00005%       0.00005%
+density -0.5, ff       -0.5057232   -0.5057418   -0.00093%       0.00006%
+density 0, ff          -0.0003071   -0.0003260   -0.00094%       0.00008%
+density +0.5, ff       +0.5050817   +0.5050758   -0.00029%       0.00006%
+=====================  ===========  ===========  ==============  ==========
+
+Every density is within 0.005% of full scale and both sndr_db figures are
+within 0.1 dB, but hd2_dbc moved by 0.15 dB at ss and 0.61 dB at tt, 6 and
+20 standard errors, against a bound of 0.1 dB. The packet offsets moved by
+up to 2.3 uV at tt and 5.7 uV at ff, and the c2 and c3 terms by up to
+2e-4 at ff. The split is therefore not in the decks.
+
+The CPU time (user + sys) of the whole characterisation was measured by
+/usr/bin/time, one deck at a time on one core, as run_decks does below four
+CPUs. It is given in the following table.
+
+======  ===============  ===========
+Corner  Reference (s)    Split (s)
+======  ===============  ===========
+tt      330.3            264.1
+ss      366.7            248.9
+ff      352.2            257.1
+======  ===============  ===========
+
+The split saved 20% to 32%. The looser pole (reltol = 1e-3) was not tried,
+because the split already fails at reltol = 1e-4. Whether the packet deck or
+the pole deck moves hd2_dbc was not measured.

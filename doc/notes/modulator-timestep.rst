@@ -148,3 +148,84 @@ of commit 5a348a3, pinned to two cores, one modulator_dc run with the
 breakpoints took 7.6 to 8.6 CPU-minutes, against about 17 at trtol = 1
 (by the ratio of Newton iterations of the full runs above, 2.0 to 2.2)
 and 5.5 at the default alone (ff, level 0.5, by hand).
+
+A thinner comb
+==============
+
+Thinner combs were tried to bring the cost of the breakpoints down
+(copies of the CI decks of commit 5a348a3, ngspice by hand, 2026-12-24).
+Each was first run for 30 periods at ff, level 0.5, with `rusage all`.
+B's phase-1 packet was fitted to the bit and a constant over 24 periods,
+the same fit that gave 114.33 mV at the default and 113.98 mV at trtol = 1
+above. The costs and packets of the 30-period runs are listed below.
+
+==========================  ===========  ==========  =========  ==========
+Step control                Breakpoints  Newton      Ratio to   B's packet
+                            per period   iterations  default    (mV)
+==========================  ===========  ==========  =========  ==========
+Default trtol               0            20,337      1.00       114.32
+trtol = 1                   0            64,051      3.15       113.98
+0.5 ns, 1.5 to 11 ns (now)  20           31,833      1.57       114.01
+0.5 ns, 1.5 to 7 ns         12           30,606      1.50       114.05
+0.5 ns, 1.5 to 5 ns         8            29,023      1.43       113.98
+1 ns, 1.5 to 12.5 ns        12           28,877      1.42       114.00
+1 ns, 1.5 to 8.5 ns         8            28,058      1.38       114.02
+1 ns, 1.5 to 4.5 ns         4            27,540      1.35       113.92
+2 ns, 1.5 to 15.5 ns        8            26,417      1.30       113.78
+2 ns, 1.5 to 7.5 ns         4            25,160      1.24       114.28
+==========================  ===========  ==========  =========  ==========
+
+Most of the cost comes with the first breakpoints, because each one makes
+ngspice restart at first order with a short step, and the count of them
+matters less. Breakpoints 2 ns apart let B's packet drift by 0.2 to 0.3 mV,
+as the default step does. The cheapest comb that kept the packet, four
+breakpoints 1 ns apart from 1.5 to 4.5 ns (one pulse source with 1 ns
+edges and width), was run in full at the thirteen conditions, three at a
+time on a machine loaded by other runs. In full at ff, level 0.5, it took
+524,841 Newton iterations and 7.9 CPU-minutes, against 612,494 and 9.8
+for the present comb and 381,208 and 5.5 for the default step, all on the
+same machine.
+
+The full runs are compared below with the trtol = 1 densities of the
+previous table.
+
+=====  ======  ==========  ===========  ============  =========
+Corner Level   trtol = 1   1 ns comb    Difference    CPU-min
+                                        (% of FS)
+=====  ======  ==========  ===========  ============  =========
+tt     -0.6    -0.604086   -0.604177    0.0045        7.9
+tt     -0.5    -0.503526   -0.503617    0.0045        9.0
+tt     -0.25   -0.251946   -0.252067    0.0060        8.8
+tt     0       -0.000426   -0.000547    0.0060        8.8
+tt     0.25    +0.251034   +0.250243    0.0395        8.0
+tt     0.5     +0.502614   +0.502523    0.0045        8.3
+tt     0.6     +0.603204   +0.603113    0.0045        8.1
+ss     -0.5    -0.501003   -0.501094    0.0046        8.0
+ss     0       -0.000274   -0.000304    0.0015        7.9
+ss     0.5     +0.500547   +0.500517    0.0015        7.4
+ff     -0.5    -0.506171   -0.506262    0.0045        8.0
+ff     0       -0.000730   -0.000760    0.0015        8.6
+ff     0.5     +0.504740   +0.504742    0.0001        8.0
+=====  ======  ==========  ===========  ============  =========
+
+Every run lost no packet. At tt, level 0.25, two transfers were wrong
+(wrong_packets = 2), in the period that ends at 1968.75 us: phase 2 lay
+42.5 mV off its fit and the next phase 1 113.7 mV off, which is B's
+packet taken with the other bit. That run's density lay 0.0395% of full
+scale from trtol = 1. The other twelve lay within 0.0060%, with no
+transfer more than 1.2 mV from its fit. The runs took 0.52 to 0.59 million
+Newton iterations. The comb of 1 ns is not safe, and modulator_dc keeps
+its breakpoints every 0.5 ns.
+
+The comb of 1 ns from 1.5 to 8.5 ns (two sources) was then run in full at
+tt, levels -0.25, 0 and 0.25 only. It read no wrong or lost packet, and
+its densities lay 0.0060%, 0.0091% and 0.0016% of full scale from
+trtol = 1, but at 0.58 to 0.60 million Newton iterations it saves little
+over the present comb, and the other ten conditions were not run.
+
+The present comb itself reads differently in the CI run of commit 5a348a3
+at ss, level 0: the density is 0.000000, 0.0137% of full scale from
+trtol = 1 (the hand run in the previous table read -0.000304), and one
+phase-2 transfer lies 8.7 mV from its fit, just under the 10 mV at which
+wrong_packets counts it. Every other transfer of that run lies within
+0.8 mV.
