@@ -134,7 +134,7 @@ results are recorded in the datasheet.
 CI holds sixteen transistor modulator runs on the extracted first
 integrator: the seven of modulator_dc and the nine of model_agreement
 (three levels at each corner). Each run places breakpoints every 0.5 ns in
-the first 11.5 ns of phase 1 and otherwise steps at the default trtol, in
+the first 11 ns of phase 1 and otherwise steps at the default trtol, in
 place of trtol = 1 everywhere. That step was accepted after the thirteen
 transistor conditions of CI read no wrong or lost packet and densities
 within 0.01% of full scale of the trtol = 1 runs (note 'modulator_dc: a
@@ -171,21 +171,45 @@ cores (`taskset -c 0,1 bash .ci/run`), was green and took 9129 s (152
 minutes; signoff's spec check alone 8707 s). That is above the 120
 minutes at which CI is stopped, so CI does not yet land on a two-core
 machine. The agreement runs cost more than the modulator_dc runs (11.7
-against 8.3 CPU-minutes each) because model_agreement starts its three
+against 8.3 CPU-minutes each) because model_agreement started its three
 transistor decks and its characterisation decks at once, which on two
-cores shares each core among several simulations.
+cores shared each core among several simulations.
+
+Commit de5cac8 changed three things. The model benches now run one
+ngspice deck at a time on fewer than four CPUs (two from four), and
+model_agreement runs its transistor decks after the characterisation;
+the parameters and the model's densities at tt came out identical to those
+of the 5a348a3 run (signoff sim of model_agreement at tt, one CPU). The
+offset bench releases reset after two periods in place of four and uses
+KLU, 10 to 11 CPU-seconds a run against 16 to 24 (note 'integrator1: time
+step of the offset bench'). Two further cuts were measured and rejected:
+a thinner comb of breakpoints, which took one B packet with the wrong bit
+at tt, level 0.25 (note 'modulator_dc: a packet lost to the time step'),
+and a split characterisation, which moved the model's HD2 by 0.6 dB on the
+mean of 500 noise draws (note 'Model characterisation: CPU cost').
+
+No two-core run of commit de5cac8 was made. From the per-run figures
+above, about 74 CPU-minutes for the agreement runs at 8.2 each, about 80 for
+the characterisations and about 16 for the offset samples, CI should cost
+about 245 CPU-minutes, or about 125 minutes on two cores, still above the
+aim of 110.
 
 ## 4 Open items
 
-- CI time: 152 minutes on two cores (commit 5a348a3, section 3.1), against
-  an aim of about 110. Three attempts at the time step are recorded (the
-  default step, off by 0.034% of full scale at ff; breakpoints after the
-  rising clock edge, taken; breakpoints after both edges, costlier). What
-  holds CI is the sixteen transistor runs (163 CPU-minutes), the fifteen
-  characterisations (88), whose single-draw model figures move by more
-  than 0.1 dB with any change of the parameters, and the 90 offset
-  samples (29). A pool of simulations sized to the cores in
-  model_agreement is the next lever.
+- CI time: 152 minutes on two cores for commit 5a348a3 (section 3.1),
+  against an aim of about 110, and an estimated 125 for commit de5cac8,
+  which was not timed on two cores. Five cuts of the step and the
+  characterisation are recorded as attempts: the default step (off by
+  0.034% of full scale at ff), breakpoints after the rising clock edge
+  (taken), breakpoints after both edges (costlier), a comb of 1 ns (a
+  wrong B packet at tt, level 0.25) and a split characterisation (HD2
+  moved 0.6 dB). What holds CI is the sixteen transistor runs (about 130
+  CPU-minutes) and the fifteen characterisations (about 80).
+- The taken comb reads differently in the CI run of commit 5a348a3 than in
+  its validation by hand at ss, level 0: the density lies 0.0137% of full
+  scale from trtol = 1, above the 0.01% of the acceptance, and one phase-2
+  transfer lies 8.7 mV from its fit, under the 10 mV of wrong_packets. The
+  cause has not been found.
 - sndr_stretch: the model reads 82.9 dB at ss against the stretch of 86 dB.
   The ideal second-order loop with one bit reads 84.5 dB at OSR 128, so the
   stretch waits for the resonator and the multi-bit quantizer. The row is
