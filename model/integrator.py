@@ -92,7 +92,7 @@ def deck_slots():
     signoff already runs one bench per CPU, so a bench that starts several
     ngspice processes shares the cores with the other workers. On two cores
     the agreement runs took 1.4 times their CPU time alone that way, so a
-    bench runs one deck at a time below four CPUs and two from four."""
+    bench runs one deck at a time below eight CPUs and two from eight."""
     return max(1, len(os.sched_getaffinity(0)) // 4)
 
 

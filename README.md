@@ -176,7 +176,7 @@ transistor decks and its characterisation decks at once, which on two
 cores shared each core among several simulations.
 
 Commit de5cac8 changed three things. The model benches now run one
-ngspice deck at a time on fewer than four CPUs (two from four), and
+ngspice deck at a time on fewer than eight CPUs (two from eight), and
 model_agreement runs its transistor decks after the characterisation;
 the parameters and the model's densities at tt came out identical to those
 of the 5a348a3 run (signoff sim of model_agreement at tt, one CPU). The
