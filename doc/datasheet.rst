@@ -182,9 +182,13 @@ agreement (%)        0.005           0.035           0.023
 The five planted faults were caught: a Ci1 unit flipped in the layout and
 ota1's cascode bias swapped (LVS of integrator1), the comparator's ready
 gate swapped (comparator_ready), ota2's output cascode with its gate on the
-output (sndr: 61.0 dB at ss in a signoff sim of the patched copy) and a
-comb of the decimator without its own delay (decimator_bench: 252 failures).
-The planted SNDR fault drops ota2's gain to 6 to 30 dB.
+output and a comb of the decimator without its own delay (decimator_bench:
+252 failures). The cascode fault drops ota2's gain to 6.8 to 16.4 dB over
+vcm +/- 0.3 V at the three corners (signoff sim of ota2_ac on a patched
+copy of commit 347f259), so CI aims it at the ota2_gain row, a few seconds
+of ota2_ac. It also drops the model's SNDR at ss to 61.0 dB (the fault run
+of the CI run of commit de5cac8, when it was aimed at sndr); CI no longer
+runs that, because it costs a characterisation of its own.
 
 6 Bench figures
 ===============

@@ -22,6 +22,9 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import measure  # noqa: E402
 
+sys.path.insert(0, os.path.join(ROOT, "model"))
+import deckstore  # noqa: E402
+
 GAIN_A = measure.GAIN_A
 VREF_V = measure.VREF_V
 # the settling bench's own parent file holds the cell by its schematic; the
@@ -98,22 +101,48 @@ def deck_slots():
 
 def run_decks(paths, slots=None):
     """Runs decks, at most slots at once; their logs in order, or an error
-    once all have ended."""
+    once all have ended.
+
+    A deck that another bench has already simulated the same way is copied
+    from the deck store, and one that another bench is simulating now waits
+    for it (model/deckstore.py). A bench waits for a key only while it holds
+    none, so two benches can't wait for each other."""
     slots = slots or deck_slots()
-    waiting, running, logs, failure = list(paths), [], {}, None
+    waiting = [deckstore.Deck(path) for path in paths]
+    running, logs, failure = [], {}, None
+
+    def take(deck, block):
+        state = deck.claim(block)
+        if state == "busy":
+            return False
+        waiting.remove(deck)
+        if state == "stored":
+            with open(deck.log) as handle:
+                logs[deck.path] = handle.read()
+        else:
+            running.append((deck, *start_deck(deck.path)))
+        return True
+
     while waiting or running:
-        while waiting and len(running) < slots:
-            path = waiting.pop(0)
-            running.append((path, *start_deck(path)))
-        path, process, log = running.pop(0)
-        try:
-            logs[path] = finish_deck(path, process, log)
-        except CharacteriseError as error:
-            failure = failure or error
-            waiting.clear()
+        for deck in list(waiting):
+            if len(running) >= slots:
+                break
+            take(deck, block=False)
+        if running:
+            deck, process, log = running.pop(0)
+            try:
+                logs[deck.path] = finish_deck(deck.path, process, log)
+                deck.store()
+            except CharacteriseError as error:
+                failure = failure or error
+                waiting.clear()
+            finally:
+                deck.release()
+        elif waiting:
+            take(waiting[0], block=True)
     if failure:
         raise failure
-    return [logs[path] for path in paths]
+    return [logs[os.path.abspath(path)] for path in paths]
 
 
 def figure(text, name):

@@ -1,0 +1,61 @@
+# ============================================================================
+# modulator_dc.py -- runs the modulator_dc deck at the run's level
+# ============================================================================
+"""Command of the modulator_dc bench.
+
+Writes benches/modulator_dc.sp at $SIGNOFF_LEVEL below the run's header and
+netlist into $SIGNOFF_DIR, runs it through the deck store, so that a run
+that model_agreement makes at the same corner and level is simulated once
+(model/deckstore.py), and prints the deck's own figures and those of
+`measure.py density`.
+"""
+
+import os
+import re
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import bench  # noqa: E402
+import integrator  # noqa: E402
+import measure  # noqa: E402
+
+# what the deck prints: its meas lines and its echo of power_uw
+DECK_FIGURES = ("idd_avg", "out1_peak_max", "out1_peak_min", "out2_peak_max",
+                "out2_peak_min", "power_uw")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def deck_figures(log):
+    """The deck's figures from its log, each printed once."""
+    found = {}
+    for name in DECK_FIGURES:
+        values = re.findall(rf"^{name}\s*=\s*({NUMBER})(?:\s|$)", log, re.MULTILINE)
+        if len(values) != 1:
+            raise measure.MeasureError(f"{len(values)} values of {name} in the ngspice log, one expected")
+        found[name] = float(values[0])
+    return found
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    level = os.environ.get("SIGNOFF_LEVEL")
+    if not folder or not level:
+        print("modulator_dc.py: SIGNOFF_DIR and SIGNOFF_LEVEL must be set", file=sys.stderr)
+        return 2
+    try:
+        path = bench.modulator_deck(os.path.abspath(folder), float(level))
+        log, = integrator.run_decks([path], slots=1)
+        for name, value in deck_figures(log).items():
+            print(f"{name} = {value:.6g}")
+        measure.run_density(os.path.abspath(folder))
+    except (integrator.CharacteriseError, measure.MeasureError, ValueError) as error:
+        print(f"modulator_dc.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
