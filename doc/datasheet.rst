@@ -124,10 +124,9 @@ phase_timing at tt on 2026-12-23 (schematic).
 
 Every row of the specification and of the project is listed below with its
 worst figure over its corners, levels and samples. The figures come from
-one run of the CI script in a clean clone of commit ec0d7f9, started on
-2026-12-23 (the CI run below), in which both configurations ended SIGNOFF
-PASS; the earlier run on commit c36e3e3 gave the same figures to the digits
-shown. The
+one run of the CI script in a clean clone of commit 8dbbd70, pinned to two
+cores and started on 2026-12-24, in which both configurations ended SIGNOFF
+PASS and signoff/pending was empty. The
 source says whether the figure comes from the extracted first integrator
 (with the other blocks as schematics), from schematics alone, from the
 model, or from logic. signoff's own table marks every row of a
@@ -138,8 +137,8 @@ drawn cells are extracted by their layout keys.
 Row                      Limit         Worst (where)       Source
 =======================  ============  ==================  ===================
 analog_power             <= 36 uW      24.71 uW (tt, 0.5)  extracted core
-function_typical         <= 0.5%       0.204% (tt, -0.6)   extracted core
-function_corners         <= 0.5%       0.237% (ff, 0.5)    extracted core
+function_typical         <= 0.5%       0.207% (tt, -0.6)   extracted core
+function_corners         <= 0.5%       0.233% (ff, 0.5)    extracted core
 ota1_gain                >= 60 dB      68.45 dB (ff)       extracted ota1
 ota1_phase_margin        >= 60 deg     86.9 deg (ff)       extracted ota1
 settling                 <= 0.1%       0.084% (ss)         extracted core
@@ -161,7 +160,10 @@ decimator_setup          >= 0 ns       1844.7 ns           flow
 decimator_hold           >= 0 ns       0.209 ns            flow
 integrator1_pole         <= 0.3%       0.195% (ff)         extracted core
 comparator_ready         <= 50 ns      5.60 ns (ss)        schematic
+comparator_hold          0             0                   schematic
 lost_packets (both)      0             0                   extracted core
+wrong_packets (three)    0             0                   extracted core
+ota2_gain                >= 60 dB      69.81 dB (ss)       schematic
 phase_gap                >= 0.5 ns     0.689 ns (ff)       schematic
 =======================  ============  ==================  ===================
 
@@ -176,7 +178,7 @@ hd2_dbc              -99.4 to -94.6  -94.9           --
 y1 peak (V)          0.273 to 0.276  0.273           --
 y2 peak (V)          0.217 to 0.264  0.219           --
 a c / d              0.251           0.251           --
-agreement (%)        0.005           0.035           0.023
+agreement (%)        0.009           0.035           0.029
 ===================  ==============  ==============  ==============
 
 The five planted faults were caught: a Ci1 unit flipped in the layout and

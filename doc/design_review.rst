@@ -159,4 +159,8 @@ severity, the fix taken and the bench or run that covers it here.
        wrong_packets_agreement (benches/measure.py, tests/test_packets.py
        on excerpts in tests/cases); row comparator_hold; the step
        validation in the note 'modulator_dc: a packet lost to the time
-       step'; the CPU table and the two-core wall time in the README.
+       step', with its miss at ss, level 0, on the CI deck; the deck store
+       that simulates a deck shared by two benches once
+       (model/deckstore.py, tests/test_deckstore.py); the CPU table and the
+       two-core wall time in the README, from the clean-clone CI runs of
+       commits 5a348a3 and 8dbbd70 pinned to two cores.

@@ -36,3 +36,21 @@ and it is kept even. The bench now releases reset after two periods and
 uses KLU, which takes 10 to 11 CPU-seconds a run against 16 to 24 before.
 signoff sim of integrator1_offset at ss with two samples read 0.063730 mV
 and 0.063948 mV, the second the same as the CI run.
+
+A longer maximum step
+=====================
+
+The bench's maximum step of 10 ns sets most of its time points, so 50 ns
+and 100 ns were tried on copies of the CI decks of commit de5cac8
+(ngspice by hand, 2026-12-24, read by measure.py offset).
+
+===============  ==============  ==============  ==============
+Sample           10 ns (mV)      50 ns (mV)      100 ns (mV)
+===============  ==============  ==============  ==============
+tt, sample 3     0.071083                        0.234492
+ff, sample 24    0.348704        0.384187        0.337767
+CPU seconds      13.0 and 15.9   8.2             8.1 and 8.1
+===============  ==============  ==============  ==============
+
+A longer step halves the time but moves the offset by up to 0.16 mV, so the
+bench keeps 10 ns.

@@ -229,3 +229,75 @@ trtol = 1 (the hand run in the previous table read -0.000304), and one
 phase-2 transfer lies 8.7 mV from its fit, just under the 10 mV at which
 wrong_packets counts it. Every other transfer of that run lies within
 0.8 mV.
+
+The comb on the deck as CI writes it
+====================================
+
+The hand runs of the tables above placed the five step sources in an
+include file just above the deck's options, under other names (vbpr0 to
+vbpr4), while CI writes them in the deck after the load. That is the only
+difference
+between the decks (diff of the hand deck at ss, level 0, against a CI deck
+of commit de5cac8), and it changes the order of the circuit's equations.
+The CI run of commit de5cac8 read the same densities as the hand runs at
+seven of the thirteen conditions, to six digits, and different ones at six:
+
+=====  ======  ==========  ==========  ==========  ===========
+Corner Level   trtol = 1   Hand deck   CI deck     CI deck from
+                                                   trtol = 1
+                                                   (% of FS)
+=====  ======  ==========  ==========  ==========  ===========
+tt     -0.5    -0.503526   -0.503587   -0.503617   0.0046
+tt     -0.25   -0.251946   -0.252067   -0.252037   0.0046
+tt     0       -0.000426   -0.000578   -0.000547   0.0061
+ss     0       -0.000274   -0.000304   -0.000000   0.0137
+ff     0       -0.000730   -0.000851   -0.000882   0.0076
+ff     0.5     +0.504740   +0.504590   +0.504651   0.0045
+=====  ======  ==========  ==========  ==========  ===========
+
+So the comb's density of 512 periods moves by up to 0.0152% of full scale
+(ss, level 0) with nothing but the order of the netlist. The CI deck of
+ss, level 0, was then run at trtol = 1 with its step sources left in place
+(ngspice by hand, 2026-12-24, 1177 CPU-s): it read -0.000274, the same as
+the trtol = 1 run of the table to six digits, with no wrong packet and no
+transfer more than 0.05 mV from its fit. trtol = 1 did not move with the
+order, and the comb did. On the deck that CI runs, the comb at ss, level 0,
+lies 0.0137% of full scale from trtol = 1, above the 0.01% by which the
+step was accepted; the other twelve conditions lie within 0.0076%. Every
+transfer of every CI run lies within 10 mV of its fit (wrong_packets = 0)
+and the rows that use the densities keep wide margins (function rows at
+most 0.5%, worst 0.233%; agreement at most 1%, worst 0.035%), so the comb
+stays, and the miss of the acceptance at ss, level 0, is listed in the
+README's open items.
+
+A smooth window of short steps
+==============================
+
+Each breakpoint of the comb makes ngspice restart at first order with a
+step of a tenth of the gap, so the comb costs about 105 time points per
+period in the 8 ns after the clock edge (median step 0.067 ns), against
+15 at the default step (median 0.275 ns) and 129 at trtol = 1 (median
+0.029 ns). A step held short by the truncation error in place of
+breakpoints was tried: a behavioural source across 1 pF, 1.5 V plus a sine
+inside a smooth window from 0.5 to 12.5 ns after each rising edge, with no
+breakpoints of its own (30 periods at ff, level 0.5, copies of a CI deck of
+commit de5cac8, ngspice by hand, 2026-12-24). B's packet is fitted to the
+bit and a constant over 24 periods, as in the table of the thinner combs.
+
+==================  ==========  ========  ===========  ==============
+Step control        Newton      CPU (s)   B's packet   Worst transfer
+                    iterations            (mV)         from fit (mV)
+==================  ==========  ========  ===========  ==============
+Default trtol       20,294      17.3      114.32       0.46
+Comb (CI)           31,777      29.2      114.01       0.54
+trtol = 1           63,979      60.9      113.98       0.14
+Window, sine 2 ns   25,734      22.8      97.71        97.5
+Window, sine 4 ns   24,124      23.7      114.18       0.37
+Window, sine 8 ns   21,820      22.9      113.91       0.35
+==================  ==========  ========  ===========  ==============
+
+The window held the step near 0.25 ns, no finer than the default's median
+there, and with a sine of 2 ns one phase-1 transfer of 23 lay 116 mV from
+measure.py's fit (wrong_packets = 1): B's packet taken with the wrong bit. The packet's value did not follow the window's period
+either way. The window saves only a fifth of the comb's iterations and is
+not safe, so it is rejected.

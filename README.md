@@ -53,7 +53,7 @@ netlist stands in every bench. The top cell has the ports below.
 ## 2 Results
 
 The figures below come from one run of `taskset -c 0,1 bash .ci/run` in a
-clean clone of commit 5a348a3, started on 2026-12-24 with an empty HOME,
+clean clone of commit 8dbbd70, started on 2026-12-24 with an empty HOME,
 in which signoff/integrator1.toml and signoff/modulator.toml both ended
 SIGNOFF PASS and signoff/pending was empty. The first integrator and ota1 are
 simulated from their extracted layout and every other block from its
@@ -85,13 +85,16 @@ levels and samples is given.
 | integrator1_pole (own row) | at most 0.3% | 0.195% (ff) | extracted core | met |
 | comparator_ready (own row) | at most 50 ns | 5.60 ns (ss) | schematic | met |
 | lost_packets, both rows (own) | 0 | 0 (every corner and level) | extracted core | met |
+| ota2_gain (own row) | at least 60 dB | 69.81 dB (ss) | schematic | met |
 | phase_gap (own row) | at least 0.5 ns | 0.689 ns (ff) | schematic | met |
 | comparator_hold (own row) | 0 | 0 (every corner, both bits) | schematic | met |
 | wrong_packets, all three rows (own) | 0 | 0 (every corner and level, and the nine agreement runs) | extracted core | met |
 
 The five planted faults were caught: two in the drawn core by LVS, the
-comparator's ready gate by comparator_ready, ota2's output cascode by the
-model's SNDR at ss, and a missing comb delay by decimator_bench. The model,
+comparator's ready gate by comparator_ready, ota2's output cascode by
+ota2_gain (6.78 dB at ss), and a missing comb delay by decimator_bench.
+Every figure of the rows that the run of commit 5a348a3 also held is the
+same to the digits shown. The model,
 the decimator, the DC transfer at thirteen levels, the mismatch runs and
 the corner crossings are in the datasheet.
 
@@ -131,85 +134,124 @@ results are recorded in the datasheet.
 
 ### 3.1 CI time
 
-CI holds sixteen transistor modulator runs on the extracted first
-integrator: the seven of modulator_dc and the nine of model_agreement
-(three levels at each corner). Each run places breakpoints every 0.5 ns in
-the first 11 ns of phase 1 and otherwise steps at the default trtol, in
-place of trtol = 1 everywhere. That step was accepted after the thirteen
-transistor conditions of CI read no wrong or lost packet and densities
-within 0.01% of full scale of the trtol = 1 runs (note 'modulator_dc: a
-packet lost to the time step').
+CI holds thirteen distinct transistor modulator runs on the extracted first
+integrator: the seven of modulator_dc and the nine of model_agreement (three
+levels at each corner), of which the agreement runs at level 0.5 are the
+same decks as modulator_dc's at level 0.5. Each run places breakpoints every
+0.5 ns in the first 11 ns of phase 1 and otherwise steps at the default
+trtol, in place of trtol = 1 everywhere. That step was accepted after the
+thirteen transistor conditions of CI read no wrong or lost packet and
+densities within 0.01% of full scale of the trtol = 1 runs (note
+'modulator_dc: a packet lost to the time step'); on the decks as CI writes
+them one condition lies 0.0137% away (section 4).
 
-The CPU time by kind of run is given below. The after column was sampled
-from /proc by tools/cpu_watch.py during the clean-clone CI run of commit
-5a348a3 pinned to two cores, and summed by tools/cpu_table.py. The
-watcher missed magic, netgen and the flow's tools, so the layout, DRC,
-LVS, extraction and flow rows undercount them; signoff's report gives the
-drawn core's DRC, LVS and extraction 42 s of wall time.
-The before column is the same count of runs at the per-run CPU time of the
-decks of commit 96b8057. For the transistor runs that is about 17
-CPU-minutes at trtol = 1, from the after run's modulator_dc runs (7.6 to
-8.6 CPU-minutes) times the ratio of Newton iterations of full runs at
-trtol = 1 and with the breakpoints (2.0 to 2.2, note 'modulator_dc: a
-packet lost to the time step'). The characterisation lost about 2% (note
-'Model characterisation: CPU cost'), and the other decks are unchanged.
+A deck that two benches run the same way is simulated once. The deck store
+(model/deckstore.py) keys each deck by the SHA-256 of what ngspice reads:
+the deck with its included files read in, without comment lines and
+without a .param line that a later line sets to the same value, and the
+.spiceinit files and the ngspice binary. The first bench to run a deck
+keeps its log and the files it writes under build/runs; a later deck of
+the same key copies them and notes where from in DECK.store, and a bench
+that finds the key being simulated waits for it. modulator_dc is a command
+bench for this (benches/modulator_dc.py runs benches/modulator_dc.sp at
+the run's level), so the three agreement runs at level 0.5 read
+modulator_dc's runs, and model_sine and model_agreement share the
+characterisation at ss. `make signoff` empties build/runs first. The
+modulator_dc run at tt, level 0.5, wrote the same waveform file, byte for
+byte, as the deck bench of the CI run of commit de5cac8, and
+model_agreement at tt read the same parameters and densities, with its
+level-0.5 run copied (signoff sim of each, 2026-12-24).
 
-| Kind of run | Runs | Before (CPU min) | After (CPU min) |
-|---|---|---|---|
-| transistor modulator runs: modulator_dc | 7 | about 120 | 57.8 |
-| transistor modulator runs: model_agreement | 9 | about 155 | 104.9 |
-| model characterisations | 15 | about 89 | 87.6 (with the ota2 fault's) |
-| offset samples | 90 | 29 | 29.0 |
-| other spec runs (ac, settling, pole, bias, phases, comparator) | 22 | 11.2 | 11.2 |
-| faults (decimator, comparator, ota2 cascode, two LVS) | 5 | 2.0 | 2.0 |
-| decimator bench and flow | 2 | 0.1 (flow not sampled) | 0.1 (flow not sampled) |
-| layout, gm/ID tables, DRC, LVS, extraction, pytest | | 4.4 | 4.4 |
-| total | | about 410 | 297.0 |
+The planted ota2 cascode fault is aimed at the cheapest row that catches
+it, ota2_gain (60 dB over vcm +/- 0.3 V, plan section 5), on ota2_ac: with
+the fault ota2's gain reads 6.8 to 16.4 dB. Before, it was aimed at sndr,
+which cost a characterisation at ss of its own.
 
-The clean-clone run of commit 5a348a3 with an empty HOME, pinned to two
-cores (`taskset -c 0,1 bash .ci/run`), was green and took 9129 s (152
-minutes; signoff's spec check alone 8707 s). That is above the 120
-minutes at which CI is stopped, so CI does not yet land on a two-core
-machine. The agreement runs cost more than the modulator_dc runs (11.7
-against 8.3 CPU-minutes each) because model_agreement started its three
-transistor decks and its characterisation decks at once, which on two
-cores shared each core among several simulations.
+The CPU time by kind of run is given below. The two measured columns were
+sampled from /proc by tools/cpu_watch.py during clean-clone CI runs pinned
+to two cores, and summed by tools/cpu_table.py. The watcher misses magic,
+netgen and the flow's tools, so the layout, DRC, LVS, extraction and flow
+rows undercount them; signoff's report gives the drawn core's DRC, LVS and
+extraction 42 s of wall time. The first column is the same count of runs
+at the per-run CPU time of the decks of commit 96b8057 (about 17
+CPU-minutes a transistor run at trtol = 1, from the ratio of Newton
+iterations of full runs at trtol = 1 and with the breakpoints, 2.0 to 2.2).
 
-Commit de5cac8 changed three things. The model benches now run one
-ngspice deck at a time on fewer than eight CPUs (two from eight), and
-model_agreement runs its transistor decks after the characterisation;
-the parameters and the model's densities at tt came out identical to those
-of the 5a348a3 run (signoff sim of model_agreement at tt, one CPU). The
-offset bench releases reset after two periods in place of four and uses
-KLU, 10 to 11 CPU-seconds a run against 16 to 24 (note 'integrator1: time
-step of the offset bench'). Two further cuts were measured and rejected:
-a thinner comb of breakpoints, which took one B packet with the wrong bit
-at tt, level 0.25 (note 'modulator_dc: a packet lost to the time step'),
-and a split characterisation, which moved the model's HD2 by 0.6 dB on the
-mean of 500 noise draws (note 'Model characterisation: CPU cost').
+| Kind of run | Runs | 96b8057, estimated (CPU min) | 5a348a3, measured (CPU min) | 8dbbd70, measured (CPU min) |
+|---|---|---|---|---|
+| transistor modulator runs: modulator_dc | 7 | about 120 | 57.8 | 66.0 |
+| transistor modulator runs: model_agreement | 9 (6 simulated in 8dbbd70) | about 155 | 104.9 | 56.6 |
+| model characterisations | 15 (13 in 8dbbd70) | about 89 | 87.6 (with the ota2 fault's) | 68.9 |
+| offset samples | 90 | 29 | 29.0 | 19.1 |
+| other spec runs (ac, settling, pole, bias, phases, comparator) | about 22 | 11.2 | 11.2 | 10.4 |
+| faults (decimator, comparator, ota2 cascode, two LVS) | 5 | 2.0 | 2.0 | 1.7 |
+| decimator bench and flow | 2 | 0.1 (flow not sampled) | 0.1 (flow not sampled) | 0.0 (flow not sampled) |
+| layout, gm/ID tables, DRC, LVS, extraction, pytest, signoff itself | | 4.4 | 4.4 | 2.7 |
+| total | | about 410 | 297.0 | 225.2 |
 
-No two-core run of commit de5cac8 was made. From the per-run figures
-above, about 74 CPU-minutes for the agreement runs at 8.2 each, about 80 for
-the characterisations and about 16 for the offset samples, CI should cost
-about 245 CPU-minutes, or about 125 minutes on two cores, still above the
-aim of 110.
+The clean-clone run of commit 5a348a3 took 9129 s (152 minutes). Between
+the two measured runs, commit de5cac8 made the model benches run one
+ngspice deck at a time below eight CPUs (the agreement runs' transistor
+decks after the characterisation; they had cost 11.7 CPU-minutes each
+against 8.3 for modulator_dc's, sharing the cores with the
+characterisation) and shortened the offset bench's reset to two periods,
+with KLU (note 'integrator1: time step of the offset bench'); commit
+8dbbd70 added the deck store and aimed the ota2 fault at ota2_gain.
+
+The clean-clone run of commit 8dbbd70 with an empty HOME, pinned to two
+cores (`taskset -c 0,1 bash .ci/run`, 2026-12-24), was green and took
+7377 s (123 minutes; signoff's spec check of the modulator alone 7157 s):
+both configurations ended SIGNOFF PASS and signoff/pending was empty. It
+is above the aim of about 110 minutes and above the 120 minutes at which
+CI is stopped, so CI still does not land on a two-core machine. What holds
+it:
+
+- the thirteen transistor runs, 122.6 CPU-minutes, more than half of the
+  total. In this run each took 9.1 to 10.2 CPU-minutes, against 7.6 to 8.6
+  for the same decks in the run of commit 5a348a3; at those, the run would
+  have been about 14 CPU-minutes cheaper;
+- the thirteen characterisations, 68.9 CPU-minutes, of which the first
+  integrator's transfers take most (note 'Model characterisation: CPU
+  cost'); they can't be cut without moving the model's HD2 (section 4);
+- the tail: the run's 225 CPU-minutes would fill two cores for 113
+  minutes. The last agreement run (ff) characterises and then runs its two
+  transistor decks one after the other, about 23 minutes, while the other
+  core runs out of work: in this run signoff started the benches in the
+  order of the rows (the times of the run folders), and agreement's row
+  comes late.
+
+Cuts measured and rejected, each recorded in its note: the default step
+(density 0.034% of full scale off at ff), trtol = 3 (a wrong A packet at
+ss), Gear integration and a comb after both clock edges (costlier), a
+comb of 1 ns (a wrong B packet at tt, level 0.25), a smooth window of short
+steps in place of breakpoints (a wrong B packet at ff in 24 periods;
+'modulator_dc: a packet lost to the time step'), a split characterisation
+(HD2 moved 0.6 dB on the mean of 500 draws; 'Model characterisation: CPU
+cost'), and a longer maximum step in the offset bench (offset moved up to
+0.16 mV; 'integrator1: time step of the offset bench').
 
 ## 4 Open items
 
-- CI time: 152 minutes on two cores for commit 5a348a3 (section 3.1),
-  against an aim of about 110, and an estimated 125 for commit de5cac8,
-  which was not timed on two cores. Five cuts of the step and the
-  characterisation are recorded as attempts: the default step (off by
-  0.034% of full scale at ff), breakpoints after the rising clock edge
-  (taken), breakpoints after both edges (costlier), a comb of 1 ns (a
-  wrong B packet at tt, level 0.25) and a split characterisation (HD2
-  moved 0.6 dB). What holds CI is the sixteen transistor runs (about 130
-  CPU-minutes) and the fifteen characterisations (about 80).
-- The taken comb reads differently in the CI run of commit 5a348a3 than in
-  its validation by hand at ss, level 0: the density lies 0.0137% of full
-  scale from trtol = 1, above the 0.01% of the acceptance, and one phase-2
-  transfer lies 8.7 mV from its fit, under the 10 mV of wrong_packets. The
-  cause has not been found.
+- CI time: 123 minutes on two cores for commit 8dbbd70 (section 3.1),
+  against an aim of about 110 and above the 120 at which CI is stopped,
+  after 152 for commit 5a348a3. The cuts listed in section 3.1 were
+  measured and rejected; the breakpoints, the one-deck-at-a-time model
+  benches, the shorter offset bench and the deck store were kept.
+  What holds CI is the thirteen transistor runs (122.6 CPU-minutes), the
+  thirteen characterisations (68.9) and an idle core at the end while the
+  last agreement run finishes.
+- The comb of breakpoints misses its own acceptance at one condition. On
+  the decks as CI writes them, modulator_dc's step reads ss, level 0, at
+  0.0137% of full scale from trtol = 1, above the 0.01% by which it was
+  accepted; the other twelve conditions lie within 0.0076%, and no transfer
+  of any run lies 10 mV from its fit. The hand runs of the acceptance, whose
+  decks differ only in where the step sources stand and what they are
+  called, read it 0.0015% away: the comb's density of 512 periods moves by
+  up to 0.0152% of full scale with the order of the netlist, while the same CI deck at trtol = 1 read
+  the reference to six digits (note 'modulator_dc: a packet lost to the
+  time step', section 'The comb on the deck as CI writes it'). The rows
+  that use the densities keep wide margins (0.233% against 0.5%, 0.035%
+  against 1%).
 - sndr_stretch: the model reads 82.9 dB at ss against the stretch of 86 dB.
   The ideal second-order loop with one bit reads 84.5 dB at OSR 128, so the
   stretch waits for the resonator and the multi-bit quantizer. The row is
