@@ -22,16 +22,20 @@ import bench  # noqa: E402
 import integrator  # noqa: E402
 import measure  # noqa: E402
 
-# what the deck prints: its meas lines and its echo of power_uw
-DECK_FIGURES = ("idd_avg", "out1_peak_max", "out1_peak_min", "out2_peak_max",
-                "out2_peak_min", "power_uw")
+DECK = os.path.join(ROOT, "benches", "modulator_dc.sp")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def deck_figures(log):
+def deck_figure_names(text):
+    """What the deck prints: the names of its meas lines and its echoes."""
+    return (re.findall(r"^\s*meas\s+\w+\s+(\w+)", text, re.MULTILINE | re.IGNORECASE)
+            + re.findall(r'^\s*echo\s+"(\w+)\s*=', text, re.MULTILINE | re.IGNORECASE))
+
+
+def deck_figures(log, names):
     """The deck's figures from its log, each printed once."""
     found = {}
-    for name in DECK_FIGURES:
+    for name in names:
         values = re.findall(rf"^{name}\s*=\s*({NUMBER})(?:\s|$)", log, re.MULTILINE)
         if len(values) != 1:
             raise measure.MeasureError(f"{len(values)} values of {name} in the ngspice log, one expected")
@@ -48,7 +52,9 @@ def main():
     try:
         path = bench.modulator_deck(os.path.abspath(folder), float(level))
         log, = integrator.run_decks([path], slots=1)
-        for name, value in deck_figures(log).items():
+        with open(DECK) as handle:
+            names = deck_figure_names(handle.read())
+        for name, value in deck_figures(log, names).items():
             print(f"{name} = {value:.6g}")
         measure.run_density(os.path.abspath(folder))
     except (integrator.CharacteriseError, measure.MeasureError, ValueError) as error:

@@ -179,9 +179,10 @@ def run_record(folder):
 # ---------------------------------------------------------------- agreement
 def modulator_deck(folder, level):
     """benches/modulator_dc.sp at a level, below the run's header and netlist.
-    The level is written as Python prints the float (0.5, -0.6, 0.0), as
-    modulator_dc's header gives it, so the two benches' decks at one corner
-    and level read the same to the deck store."""
+    The level is written as Python prints the float (0.5, -0.6, 0.0); signoff
+    writes modulator_dc's levels into its header the same way (0.5, -0.6),
+    so the two benches' decks at one corner and level read the same to the
+    deck store."""
     return integrator.write_deck("benches/modulator_dc.sp", folder, "modulator_dc.sp",
                                  {".param per=3906.25n level=0.5": f".param per=3906.25n level={float(level)}"})
 

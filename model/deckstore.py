@@ -22,11 +22,11 @@ The first bench to run a deck keeps its log and the files that the deck's
 wrdata and write lines name under build/runs/KEY; a later deck with the same
 key copies them into its own folder in place of simulating, and notes where
 they came from in DECK.store. A lock file for each key lets one bench
-simulate while another waits for it. `make test` empties build/runs first,
-so each CI run simulates every deck it needs once.
+simulate while another waits for it. `make signoff` empties build/runs
+first, so each CI run simulates every deck it needs once.
 
 A deck whose key can't be made (an include that isn't found) is simulated
-and not stored.
+and not stored, and says so on standard error.
 """
 
 import fcntl
@@ -34,6 +34,7 @@ import hashlib
 import os
 import re
 import shutil
+import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 STORE = os.path.join(ROOT, "build", "runs")
@@ -149,6 +150,7 @@ class Deck:
         """'run' (simulate, the key is held), 'stored' (copied in) or 'busy'
         (another bench holds the key)."""
         if self.key is None:
+            print(f"deck store: {self.path} is simulated without a key: {self.why}", file=sys.stderr)
             return "run"
         os.makedirs(STORE, exist_ok=True)
         handle = open(os.path.join(STORE, self.key + ".lock"), "w")

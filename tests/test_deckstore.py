@@ -93,9 +93,13 @@ def test_modulator_dc_reads_each_deck_figure_once():
     sys.path.insert(0, os.path.join(ROOT, "benches"))
     import measure
     import modulator_dc
+    with open(modulator_dc.DECK) as handle:
+        names = modulator_dc.deck_figure_names(handle.read())
+    assert names == ["idd_avg", "out1_peak_max", "out1_peak_min", "out2_peak_max",
+                     "out2_peak_min", "power_uw"]
     log = "\n".join(f"{name}             =  1.5e-06 from=  2.666000e-04 to=  2.266680e-03"
-                    for name in modulator_dc.DECK_FIGURES[:-1]) + "\npower_uw = 24.7115\n"
-    figures = modulator_dc.deck_figures(log)
+                    for name in names[:-1]) + "\npower_uw = 24.7115\n"
+    figures = modulator_dc.deck_figures(log, names)
     assert figures["power_uw"] == 24.7115 and figures["idd_avg"] == 1.5e-06
     with pytest.raises(measure.MeasureError, match="0 values of power_uw"):
-        modulator_dc.deck_figures(log.replace("power_uw", "power"))
+        modulator_dc.deck_figures(log.replace("power_uw", "power"), names)

@@ -164,7 +164,8 @@ level-0.5 run copied (signoff sim of each, 2026-12-24).
 
 The planted ota2 cascode fault is aimed at the cheapest row that catches
 it, ota2_gain (60 dB over vcm +/- 0.3 V, plan section 5), on ota2_ac: with
-the fault ota2's gain reads 6.8 to 16.4 dB. Before, it was aimed at sndr,
+the fault ota2's gain reads 6.8 to 16.4 dB (the fault run of the two-core
+CI run of commit 8dbbd70). Before, it was aimed at sndr,
 which cost a characterisation at ss of its own.
 
 The CPU time by kind of run is given below. The two measured columns were
@@ -241,14 +242,15 @@ cost'), and a longer maximum step in the offset bench (offset moved up to
   thirteen characterisations (68.9) and an idle core at the end while the
   last agreement run finishes.
 - The comb of breakpoints misses its own acceptance at one condition. On
-  the decks as CI writes them, modulator_dc's step reads ss, level 0, at
+  the decks as CI writes them (the CI runs of commits de5cac8 and 8dbbd70,
+  which read the same thirteen densities), the step reads ss, level 0, at
   0.0137% of full scale from trtol = 1, above the 0.01% by which it was
   accepted; the other twelve conditions lie within 0.0076%, and no transfer
   of any run lies 10 mV from its fit. The hand runs of the acceptance, whose
   decks differ only in where the step sources stand and what they are
   called, read it 0.0015% away: the comb's density of 512 periods moves by
-  up to 0.0152% of full scale with the order of the netlist, while the same CI deck at trtol = 1 read
-  the reference to six digits (note 'modulator_dc: a packet lost to the
+  up to 0.0152% of full scale with the order of the netlist, while the
+  same CI deck at trtol = 1 read the reference to six digits (note 'modulator_dc: a packet lost to the
   time step', section 'The comb on the deck as CI writes it'). The rows
   that use the densities keep wide margins (0.233% against 0.5%, 0.035%
   against 1%).
