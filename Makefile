@@ -49,10 +49,7 @@ test: unit build signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# build/runs is the deck store of model/deckstore.py; it is emptied so that
-# each sign-off simulates every deck it needs once
 signoff:
-	@rm -rf build/runs
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	@echo "---- signoff/pending"
 	@cat signoff/pending

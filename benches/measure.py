@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-PERIODS_SETTLE = 64
+PERIODS_SETTLE = 32           # after reset; the loop is within its range by period 20
 PERIODS_MEASURED = 512
 FULL_SCALE_V = 0.8
 VREF_V = 0.4
@@ -422,6 +422,7 @@ def run_pole(folder):
 
 SINE_POINTS = 4096
 SINE_BIN = 7
+SINE_SETTLE = 64              # periods of benches/modulator_sine.sp before its record
 
 
 def run_sine(folder):
@@ -429,7 +430,7 @@ def run_sine(folder):
     sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "model"))
     import spectrum
     waves = read_waves(os.path.join(folder, "modulator.txt"))
-    bits = modulator_bits(waves, PERIODS_SETTLE, SINE_POINTS)
+    bits = modulator_bits(waves, SINE_SETTLE, SINE_POINTS)
     with open(os.path.join(folder, "sine_bits.txt"), "w") as handle:
         handle.write("".join(f"{bit}\n" for bit in bits))
     try:

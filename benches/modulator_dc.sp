@@ -1,6 +1,6 @@
 * modulator_dc -- whole modulator from reset at a DC input
 * ============================================================================
-* 4 periods of reset, 64 periods to settle, 512 measured. The density and the
+* 4 periods of reset, 32 periods to settle, 512 measured. The density and the
 * count of periods whose phase 2 never saw ready are taken
 * by benches/measure.py from the bits written here; power is every current
 * from vdd over the measured periods.
@@ -66,15 +66,15 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* reset, 64 settling periods, 512 measured, half a period to spare
-tran 10n 2.2676m 0 100n
+* reset, 32 settling periods, 512 measured, half a period to spare
+tran 10n 2.1426m 0 100n
 
-* measured periods: from 68.25 periods to 580.25 periods
-meas tran idd_avg avg i(vdd) from=266.6u to=2.2666m
-meas tran out1_peak_max max v(xdut.out1) from=266.6u to=2.2666m
-meas tran out1_peak_min min v(xdut.out1) from=266.6u to=2.2666m
-meas tran out2_peak_max max v(xdut.out2) from=266.6u to=2.2666m
-meas tran out2_peak_min min v(xdut.out2) from=266.6u to=2.2666m
+* measured periods: from 36.25 periods to 548.25 periods
+meas tran idd_avg avg i(vdd) from=141.6u to=2.1416m
+meas tran out1_peak_max max v(xdut.out1) from=141.6u to=2.1416m
+meas tran out1_peak_min min v(xdut.out1) from=141.6u to=2.1416m
+meas tran out2_peak_max max v(xdut.out2) from=141.6u to=2.1416m
+meas tran out2_peak_min min v(xdut.out2) from=141.6u to=2.1416m
 let power_uw = -idd_avg*v(vdd)[0]*1e6
 echo "power_uw = $&power_uw"
 wrdata modulator.txt v(bit) v(clk) v(rst) v(vdd) v(vin_source) v(vcm_source) v(vrefp_source) v(vrefn_source) v(xdut.out1) v(xdut.out2) v(xdut.ready)

@@ -16,6 +16,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -55,8 +56,10 @@ class BenchError(Exception):
 def characterise(folder):
     parameters = {"vref": measure.VREF_V, "ota1_load_ratio": OTA1_LOAD_RATIO}
     parameters.update(SECOND_INTEGRATOR)
-    parameters.update(integrator.characterise_integrator(folder))
-    parameters.update(blocks.characterise_blocks(folder))
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        block_parameters = pool.submit(blocks.characterise_blocks, folder)
+        parameters.update(integrator.characterise_integrator(folder))
+        parameters.update(block_parameters.result())
     path = os.path.join(folder, "model_parameters.txt")
     with open(path, "w") as handle:
         for name, value in parameters.items():
@@ -137,7 +140,7 @@ def run_record(folder):
     phase = record_phase()
     parameters_path, _ = characterise(folder)
     edge = spectrum.band_edge(RECORD_POINTS, FS_HZ, BAND_HZ)
-    stimulus = [f"+settle={measure.PERIODS_SETTLE}", f"+points={RECORD_POINTS}",
+    stimulus = [f"+settle={measure.SINE_SETTLE}", f"+points={RECORD_POINTS}",
                 f"+amplitude={AMPLITUDE_V}", f"+bin={RECORD_BIN}", f"+phase={phase}"]
     powers, single = [], []
     for noise_seed in RECORD_SEEDS:
@@ -177,57 +180,97 @@ def run_record(folder):
 
 
 # ---------------------------------------------------------------- agreement
-def modulator_deck(folder, level):
-    """benches/modulator_dc.sp at a level, below the run's header and netlist.
-    The level is written as Python prints the float (0.5, -0.6, 0.0); signoff
-    writes modulator_dc's levels into its header the same way (0.5, -0.6),
-    so the two benches' decks at one corner and level read the same to the
-    deck store."""
-    return integrator.write_deck("benches/modulator_dc.sp", folder, "modulator_dc.sp",
-                                 {".param per=3906.25n level=0.5": f".param per=3906.25n level={float(level)}"})
-
-
 def transistor_deck(folder, level):
-    """modulator_dc at one level, in a folder of its own."""
+    """benches/modulator_dc.sp at one level, in a folder of its own."""
     subfolder = os.path.join(folder, f"transistors_{level:+.2f}")
     os.makedirs(subfolder, exist_ok=True)
-    return modulator_deck(subfolder, level)
+    return integrator.write_deck("benches/modulator_dc.sp", subfolder, "modulator_dc.sp",
+                                 {".param per=3906.25n level=0.5": f".param per=3906.25n level={level}"})
+
+
+def level_tag(level):
+    return f"{level:+.1f}".replace("+", "p").replace("-", "m").replace(".", "")
+
+
+def level_figures(row):
+    """error_pct, the transistors' own |density - level|, and agreement_pct,
+    |model - transistors|, of one level in percent of full scale."""
+    return {"error_pct": measure.error_pct(row["transistors"], row["level"]),
+            "agreement_pct": measure.error_pct(row["model"], row["transistors"])}
+
+
+def agreement_figures(rows):
+    """The row figures of the agreement runs: the worst error_pct,
+    agreement_pct and power_uw over the levels, and the packet counts summed."""
+    if not rows:
+        raise BenchError("no agreement runs")
+    each = [level_figures(row) for row in rows]
+    return {
+        "error_pct": max(figures["error_pct"] for figures in each),
+        "agreement_pct": max(figures["agreement_pct"] for figures in each),
+        "power_uw": max(row["power_uw"] for row in rows),
+        "lost_packets": sum(row["lost_packets"] for row in rows),
+        "wrong_packets": sum(row["wrong_packets"] for row in rows),
+    }
+
+
+def transistor_row(path, log, level):
+    """The figures of one transistor run at a DC level."""
+    waves = measure.read_waves(os.path.join(os.path.dirname(path), "modulator.txt"))
+    vin, applied = measure.dc_level(waves)
+    if abs(applied - level) > 1e-3:
+        raise BenchError(f"the transistors ran at level {applied:.4f}, {level} set")
+    try:
+        power = integrator.figure(log, "power_uw")
+    except integrator.CharacteriseError as error:
+        raise BenchError(f"{path}: {error}") from None
+    return {"vin": vin, "level": applied,
+            "transistors": measure.triangular_density(measure.modulator_bits(waves)),
+            "power_uw": power,
+            "lost_packets": measure.lost_packets(waves)[0],
+            "wrong_packets": measure.wrong_packets(waves)[0]}
 
 
 def run_agreement(folder):
-    parameters_path, _ = characterise(folder)
-    binary = compile_model(folder, parameters_path)
-    model_density = {}
-    for level in AGREEMENT_LEVELS:
-        bits_path = os.path.join(folder, f"dc_bits_{level:+.2f}.txt")
-        run_model(binary, bits_path, [f"+settle={measure.PERIODS_SETTLE}",
-                                      f"+points={measure.PERIODS_MEASURED}", f"+level={level}"])
-        model_density[level] = measure.triangular_density(
-            spectrum.read_bits(bits_path, measure.PERIODS_MEASURED))
+    """The model and the transistor modulator at the agreement levels.
 
+    The transistor decks need no parameter, so they start first and run
+    beside the characterisation, within the bench's slots."""
     decks = [transistor_deck(folder, level) for level in AGREEMENT_LEVELS]
-    integrator.run_decks(decks)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistor_logs = pool.submit(integrator.run_decks, decks)
+        parameters_path, _ = characterise(folder)
+        binary = compile_model(folder, parameters_path)
+        model_density = {}
+        for level in AGREEMENT_LEVELS:
+            bits_path = os.path.join(folder, f"dc_bits_{level:+.2f}.txt")
+            run_model(binary, bits_path, [f"+settle={measure.PERIODS_SETTLE}",
+                                          f"+points={measure.PERIODS_MEASURED}", f"+level={level}"])
+            model_density[level] = measure.triangular_density(
+                spectrum.read_bits(bits_path, measure.PERIODS_MEASURED))
+        logs = transistor_logs.result()
 
-    worst = 0.0
-    wrong_total = 0
-    for level, path in zip(AGREEMENT_LEVELS, decks):
-        waves = measure.read_waves(os.path.join(os.path.dirname(path), "modulator.txt"))
-        vin, applied = measure.dc_level(waves)
-        if abs(applied - level) > 1e-3:
-            raise BenchError(f"the transistors ran at level {applied:.4f}, {level} set")
-        density = measure.triangular_density(measure.modulator_bits(waves))
-        error = abs(model_density[level] - density) * measure.VREF_V / measure.FULL_SCALE_V * 100
-        tag = f"{level:+.1f}".replace("+", "p").replace("-", "m").replace(".", "")
-        print(f"vin_{tag} = {vin:.6f}")
-        print(f"density_transistors_{tag} = {density:.6f}")
-        print(f"density_model_{tag} = {model_density[level]:.6f}")
-        print(f"error_{tag}_pct = {error:.6f}")
-        worst = max(worst, error)
-        wrong, _, _, _ = measure.wrong_packets(waves)
-        print(f"wrong_packets_{tag} = {wrong}")
-        wrong_total += wrong
-    print(f"error_pct = {worst:.6f}")
-    print(f"wrong_packets = {wrong_total}")
+    rows = []
+    for level, path, log in zip(AGREEMENT_LEVELS, decks, logs):
+        row = transistor_row(path, log, level)
+        row["model"] = model_density[level]
+        tag = level_tag(level)
+        each = level_figures(row)
+        print(f"vin_{tag} = {row['vin']:.6f}")
+        print(f"density_transistors_{tag} = {row['transistors']:.6f}")
+        print(f"density_model_{tag} = {row['model']:.6f}")
+        print(f"error_{tag}_pct = {each['error_pct']:.6f}")
+        print(f"agreement_{tag}_pct = {each['agreement_pct']:.6f}")
+        print(f"power_{tag}_uw = {row['power_uw']:.4f}")
+        print(f"lost_packets_{tag} = {row['lost_packets']}")
+        print(f"wrong_packets_{tag} = {row['wrong_packets']}")
+        rows.append(row)
+    figures = agreement_figures(rows)
+    for name in ("error_pct", "agreement_pct"):
+        print(f"{name} = {figures[name]:.6f}")
+    print(f"power_uw = {figures['power_uw']:.4f}")
+    print(f"lost_packets = {figures['lost_packets']}")
+    print(f"wrong_packets = {figures['wrong_packets']}")
 
 
 COMMANDS = {"sine": run_sine, "agreement": run_agreement, "record": run_record}

@@ -4,8 +4,9 @@
 import math
 import os
 import re
-import subprocess
 import sys
+
+import ngspice
 
 LEVEL_FIRST_V = -0.40      # out - vcm of the first gain level
 LEVEL_STEP_V  = 0.05
@@ -132,13 +133,11 @@ def run_deck(folder, name, title, body):
     log = os.path.join(folder, name + ".log")
     with open(deck, "w") as handle:
         handle.write(deck_text(title, body))
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    code = ngspice.run(deck, log)
     with open(log) as handle:
         text = handle.read()
-    if result.returncode != 0:
-        raise BlockError(f"{name}: ngspice exited with {result.returncode}; see {log}")
+    if code != 0:
+        raise BlockError(f"{name}: ngspice exited with {code}; see {log}")
     for line in text.splitlines():
         if FAILURE.search(line):
             raise BlockError(f"{name}: {line.strip()}; see {log}")

@@ -12,7 +12,6 @@ the settling residue against the out1 jump and the noise of one packet.
 import math
 import os
 import re
-import subprocess
 import sys
 
 import numpy as np
@@ -23,7 +22,7 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import measure  # noqa: E402
 
 sys.path.insert(0, os.path.join(ROOT, "model"))
-import deckstore  # noqa: E402
+import ngspice  # noqa: E402
 
 GAIN_A = measure.GAIN_A
 VREF_V = measure.VREF_V
@@ -67,82 +66,13 @@ def write_deck(source, folder, name, replace=None):
     return path
 
 
-def start_deck(path):
-    folder = os.path.dirname(path)
-    log = open(os.path.splitext(path)[0] + ".log", "w")
-    process = subprocess.Popen(["ngspice", "-b", os.path.basename(path)], cwd=folder,
-                               stdout=log, stderr=subprocess.STDOUT)
-    return process, log
-
-
-def finish_deck(path, process, log):
-    """Waits for ngspice; its log, or an error."""
-    code = process.wait()
-    log.close()
-    with open(log.name) as handle:
-        text = handle.read()
-    if code != 0:
-        raise CharacteriseError(f"ngspice failed on {path} (exit {code}), see {log.name}")
-    for marker in ("Error:", "error:", "simulation(s) aborted", "Timestep too small"):
-        if marker in text:
-            raise CharacteriseError(f"{marker} in {log.name}")
-    return text
-
-
-def deck_slots():
-    """Decks a bench runs at once.
-
-    signoff already runs one bench per CPU, so a bench that starts several
-    ngspice processes shares the cores with the other workers. On two cores
-    the agreement runs took 1.4 times their CPU time alone that way, so a
-    bench runs one deck at a time below eight CPUs and two from eight."""
-    return max(1, len(os.sched_getaffinity(0)) // 4)
-
-
-def run_decks(paths, slots=None):
-    """Runs decks, at most slots at once; their logs in order, or an error
-    once all have ended.
-
-    A deck that another bench has already simulated the same way is copied
-    from the deck store, and one that another bench is simulating now waits
-    for it (model/deckstore.py). A bench waits for a key only while it holds
-    none, so two benches can't wait for each other."""
-    slots = slots or deck_slots()
-    waiting = [deckstore.Deck(path) for path in paths]
-    running, logs, failure = [], {}, None
-
-    def take(deck, block):
-        state = deck.claim(block)
-        if state == "busy":
-            return False
-        waiting.remove(deck)
-        if state == "stored":
-            with open(deck.log) as handle:
-                logs[deck.path] = handle.read()
-        else:
-            running.append((deck, *start_deck(deck.path)))
-        return True
-
-    while waiting or running:
-        for deck in list(waiting):
-            if len(running) >= slots:
-                break
-            take(deck, block=False)
-        if running:
-            deck, process, log = running.pop(0)
-            try:
-                logs[deck.path] = finish_deck(deck.path, process, log)
-                deck.store()
-            except CharacteriseError as error:
-                failure = failure or error
-                waiting.clear()
-            finally:
-                deck.release()
-        elif waiting:
-            take(waiting[0], block=True)
-    if failure:
-        raise failure
-    return [logs[os.path.abspath(path)] for path in paths]
+def run_decks(paths):
+    """Runs decks side by side, at most one per CPU of the bench; their logs
+    in order, or an error once all have ended."""
+    try:
+        return ngspice.run_all(paths)
+    except ngspice.RunError as error:
+        raise CharacteriseError(str(error)) from None
 
 
 def figure(text, name):
@@ -181,20 +111,26 @@ class Schedule:
     reached Ci1 as 7 mV of y1 after the release.
 
     Pole: reset at P, one preset bit, then alternating bits from 1, with
-    out1 read at the end of every phase 1 from P + 1 on. The run stops at
-    the last reading."""
+    out1 read at the end of every phase 1 from P + 1 on.
 
-    def __init__(self):
+    The packets and the pole are run as two decks, each from period 4 and
+    each stopping at its last reading."""
+
+    def __init__(self, packets=True, poles=True):
+        if not (packets or poles):
+            raise CharacteriseError("a schedule needs packets or poles")
         self.packets = []
         period = FIRST_PERIOD
-        for bit in (1, 0):
-            for level in LEVELS:
-                self.packets.append((period, bit, level))
-                period += 2
+        if packets:
+            for bit in (1, 0):
+                for level in LEVELS:
+                    self.packets.append((period, bit, level))
+                    period += 2
         self.poles = []
-        for preset in (0, 1):
-            self.poles.append((period, preset))
-            period += POLE_PERIODS + 2
+        if poles:
+            for preset in (0, 1):
+                self.poles.append((period, preset))
+                period += POLE_PERIODS + 2
         self.stop_s = (period - 0.5) * PERIOD_S
 
     def resets(self):
@@ -215,7 +151,8 @@ class Schedule:
 
     def levels(self):
         changes = [((period - 0.25) * PERIOD_S, level) for period, _, level in self.packets]
-        changes.append(((self.poles[0][0] - 0.25) * PERIOD_S, 0.0))
+        if self.poles:
+            changes.append(((self.poles[0][0] - 0.25) * PERIOD_S, 0.0))
         return changes
 
     def sources(self, vdd_expression="vdd", vcm_expression="vcm"):
@@ -329,27 +266,43 @@ def settling_residue(fast, slow):
 
 
 # ---------------------------------------------------------------- all of it
+# The packets hold the model's offsets and harmonics to microvolts, so they
+# run at reltol = 1e-5 with the default solver. KLU moved their second-order
+# terms by a few microvolts, enough to shift the model's HD2 by 1.3 dB. The
+# pole, a slope over many periods, runs at 1e-3 with KLU, which moves it by
+# at most 2.2e-5 per period from 1e-4.
+PACKET_OPTIONS = ".options reltol=1e-5"
+POLE_OPTIONS = ".options reltol=1e-3 klu"
+
+
+def schedule_deck(folder, name, schedule, options):
+    return write_deck("model/decks/integrator1_model.sp", folder, f"{name}.sp",
+                      {"*SOURCES*": schedule.sources(), "*STOP*": f"{schedule.stop_s:.6e}",
+                       "*OPTIONS*": options, "*WAVES*": f"{name}.txt"})
+
+
 def characterise_integrator(folder):
-    """The first integrator's parameters; the three decks run side by side."""
-    schedule = Schedule()
+    """The first integrator's parameters; the four decks run side by side."""
+    packets, poles = Schedule(poles=False), Schedule(packets=False)
     decks = [
-        write_deck("model/decks/integrator1_model.sp", folder, "integrator1_model.sp",
-                   {"*SOURCES*": schedule.sources(), "*STOP*": f"{schedule.stop_s:.6e}"}),
-        write_deck("benches/integrator1_settling.sp", folder, "integrator1_settling.sp"),
+        schedule_deck(folder, "integrator1_packets", packets, PACKET_OPTIONS),
+        schedule_deck(folder, "integrator1_pole", poles, POLE_OPTIONS),
+        write_deck("model/decks/integrator1_settling.sp", folder, "integrator1_settling.sp"),
         write_deck("benches/integrator1_noise.sp", folder, "integrator1_noise.sp"),
     ]
     logs = run_decks(decks)
 
     parameters = {}
-    waves = measure.read_waves(os.path.join(folder, "integrator1_model.txt"))
-    parameters.update(fit_packets(packet_rows(waves, schedule)))
-    parameters["pole_error"] = pole_error(waves, schedule)
+    waves = measure.read_waves(os.path.join(folder, "integrator1_packets.txt"))
+    parameters.update(fit_packets(packet_rows(waves, packets)))
+    waves = measure.read_waves(os.path.join(folder, "integrator1_pole.txt"))
+    parameters["pole_error"] = pole_error(waves, poles)
 
     fast = measure.transfer_ends(measure.read_waves(os.path.join(folder, "settling_fast.txt")))
     slow = measure.transfer_ends(measure.read_waves(os.path.join(folder, "settling_slow.txt")))
     parameters["settle_linear"], parameters["settle_cubic"] = settling_residue(fast, slow)
 
-    parameters["packet_noise_uv"] = figure(logs[2], "packet_noise_uv")
+    parameters["packet_noise_uv"] = figure(logs[3], "packet_noise_uv")
     return parameters
 
 

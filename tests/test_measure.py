@@ -96,7 +96,7 @@ def test_error_in_percent_of_full_scale():
 
 
 def test_modulator_bits_read_in_phase_one(tmp_path):
-    periods = 4 + 64 + 512 + 1
+    periods = 4 + measure.PERIODS_SETTLE + 512 + 1
     time, clock, reset = clock_and_reset(periods)
     # the bit is 1 for the first quarter of phase 1 of every third period
     # and for phase 2 of every period, so any other sampling point disagrees
@@ -106,12 +106,12 @@ def test_modulator_bits_read_in_phase_one(tmp_path):
     waves = {"time": time, "v(clk)": clock, "v(rst)": reset, "v(bit)": bit, "v(vdd)": np.full_like(time, VDD)}
     bits = measure.modulator_bits(waves)
     assert bits.size == 512
-    expected = [(5 + 64 + k) % 3 == 0 for k in range(512)]
+    expected = [(5 + measure.PERIODS_SETTLE + k) % 3 == 0 for k in range(512)]
     assert np.array_equal(bits, np.array(expected, dtype=int))
 
 
 def test_settled_extremes_skip_spikes_and_the_settling_periods():
-    periods = 4 + 64 + 512 + 1
+    periods = 4 + measure.PERIODS_SETTLE + 512 + 1
     time, clock, reset = clock_and_reset(periods, points=256)
     index = np.floor(time / PERIOD).astype(int)
     phase = np.mod(time, PERIOD)
@@ -132,7 +132,7 @@ def test_modulator_bits_need_the_whole_record():
 
 
 def test_density_command_end_to_end(tmp_path, capsys):
-    periods = 4 + 64 + 512 + 1
+    periods = 4 + measure.PERIODS_SETTLE + 512 + 1
     time, clock, reset = clock_and_reset(periods)
     # three ones in four: density 0.5, input at level 0.5
     out1, bit = integrator_waves(time, np.arange(periods) % 4 != 0, 0.5, flipped={(300, 1)})
@@ -149,7 +149,7 @@ def test_density_command_end_to_end(tmp_path, capsys):
     assert float(printed["error_pct"]) < 0.1
     assert printed["lost_packets"] == "1"
     assert printed["wrong_packets"] == "1"
-    assert printed["transfers_checked"] == str(2 * (64 + 512 - 1))
+    assert printed["transfers_checked"] == str(2 * (measure.PERIODS_SETTLE + 512 - 1))
     assert float(printed["packet_residual_mv"]) < 1e-3
 
 
@@ -162,8 +162,9 @@ def ready_pulses(time, missing):
 
 
 def test_lost_packets_counts_each_missing_ready():
-    periods = 4 + 64 + 512 + 2
-    time, clock, reset = clock_and_reset(periods)
+    periods = 4 + measure.PERIODS_SETTLE + 512 + 2
+    # the last sample would fall on a clock edge, so the record stops before it
+    time, clock, reset = (values[:-1] for values in clock_and_reset(periods))
     waves = {"time": time, "v(clk)": clock, "v(rst)": reset, "v(vdd)": np.full_like(time, VDD)}
     for missing in ([], [10], [10, 300, 301], [300, 10]):
         waves["v(xdut.ready)"] = ready_pulses(time, missing)
@@ -173,7 +174,7 @@ def test_lost_packets_counts_each_missing_ready():
 
 
 def test_lost_packets_ignores_ready_in_phase_one_and_during_reset():
-    periods = 4 + 64 + 512 + 2
+    periods = 4 + measure.PERIODS_SETTLE + 512 + 2
     time, clock, reset = clock_and_reset(periods)
     phase = np.mod(time, PERIOD)
     index = np.floor(time / PERIOD).astype(int)

@@ -79,12 +79,25 @@ def test_packet_rows_read_a_then_b_with_their_orientations():
         assert b == pytest.approx(0.03)
 
 
-def test_schedule_stops_at_the_last_pole_reading():
-    schedule = integrator.Schedule()
-    last_period = schedule.poles[-1][0]
-    last_reading = (last_period + 1.5 + integrator.POLE_PERIODS) * integrator.PERIOD_S - integrator.MARGIN_S
-    assert schedule.stop_s > last_reading
-    assert schedule.stop_s - last_reading == pytest.approx(integrator.MARGIN_S)
+def test_schedules_stop_at_their_last_reading():
+    poles = integrator.Schedule(packets=False)
+    assert poles.poles[0][0] == integrator.FIRST_PERIOD and not poles.packets
+    last_reading = (poles.poles[-1][0] + 1.5 + integrator.POLE_PERIODS) * integrator.PERIOD_S - integrator.MARGIN_S
+    assert poles.stop_s - last_reading == pytest.approx(integrator.MARGIN_S)
+
+    packets = integrator.Schedule(poles=False)
+    assert packets.packets[0][0] == integrator.FIRST_PERIOD and not packets.poles
+    last_reading = (packets.packets[-1][0] + 1.5) * integrator.PERIOD_S - integrator.MARGIN_S
+    assert packets.stop_s - last_reading == pytest.approx(integrator.MARGIN_S)
+
+    with pytest.raises(integrator.CharacteriseError):
+        integrator.Schedule(packets=False, poles=False)
+
+
+def test_pole_schedule_holds_vin_at_vcm_and_resets_from_the_start():
+    poles = integrator.Schedule(packets=False)
+    assert poles.levels() == [((integrator.FIRST_PERIOD - 0.25) * integrator.PERIOD_S, 0.0)]
+    assert poles.resets()[0] == (0.0, (integrator.FIRST_PERIOD + integrator.RELEASE) * integrator.PERIOD_S)
 
 
 # ---------------------------------------------------------------- settling
@@ -156,3 +169,47 @@ def test_model_refuses_an_unknown_parameter(tmp_path):
     parameters.write_text("vref 0.4\nvrfe 0.4\n")
     result, _ = run_model(tmp_path, ["+settle=4", "+points=8", "+level=0"], str(parameters))
     assert "unknown parameter vrfe" in result.stdout + result.stderr
+
+
+# ---------------------------------------------------------------- agreement figures
+def agreement_row(level, transistors, model, power=20.0, lost=0, wrong=0):
+    return {"level": level, "transistors": transistors, "model": model, "power_uw": power,
+            "lost_packets": lost, "wrong_packets": wrong}
+
+
+def test_agreement_holds_the_transistor_error_apart_from_the_agreement():
+    import bench
+    # transistors 0.4% of full scale off their level, the model beside them
+    off_level = [agreement_row(-0.5, -0.508, -0.5078), agreement_row(0.5, 0.5002, 0.5002)]
+    figures = bench.agreement_figures(off_level)
+    assert figures["error_pct"] == pytest.approx(0.4)
+    assert figures["agreement_pct"] == pytest.approx(0.01)
+
+    # transistors on their level, the model 0.3% of full scale away
+    off_model = [agreement_row(-0.5, -0.5002, -0.5002), agreement_row(0.5, 0.5002, 0.5062)]
+    figures = bench.agreement_figures(off_model)
+    assert figures["error_pct"] == pytest.approx(0.01)
+    assert figures["agreement_pct"] == pytest.approx(0.3)
+
+
+def test_agreement_takes_the_worst_level_in_either_order():
+    import bench
+    rows = [agreement_row(-0.5, -0.504, -0.502, power=24.0, lost=1),
+            agreement_row(0.0, 0.001, 0.001, power=25.5, wrong=2),
+            agreement_row(0.5, 0.502, 0.508, power=23.0)]
+    for order in (rows, rows[::-1]):
+        figures = bench.agreement_figures(order)
+        assert figures["error_pct"] == pytest.approx(0.2)
+        assert figures["agreement_pct"] == pytest.approx(0.3)
+        assert figures["power_uw"] == pytest.approx(25.5)
+        assert figures["lost_packets"] == 1
+        assert figures["wrong_packets"] == 2
+
+
+def test_agreement_refuses_no_runs_and_a_run_without_waveforms(tmp_path):
+    import bench
+    with pytest.raises(bench.BenchError):
+        bench.agreement_figures([])
+    deck = tmp_path / "modulator_dc.sp"
+    with pytest.raises(measure.MeasureError, match="no waveform file"):
+        bench.transistor_row(str(deck), "power_uw = 24.7\n", 0.5)

@@ -13,7 +13,7 @@ import measure  # noqa: E402
 from test_measure import PERIOD, VDD, clock_and_reset, integrator_waves, write_waves  # noqa: E402
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
-PERIODS = 4 + 64 + 512 + 1
+PERIODS = 4 + measure.PERIODS_SETTLE + 512 + 1
 PACKET_V = 2 * 0.4 / 7
 # an irrational level keeps the loop out of a short limit cycle
 LEVEL = (5 ** 0.5 - 1) / 2
@@ -46,11 +46,11 @@ def test_halves_are_read_at_the_ends_of_both_phases():
     decisions = first_order_decisions(LEVEL, PERIODS)
     waves = synthetic()
     halves = measure.integrator_halves(waves)
-    assert halves["y1a"].size == 64 + 512
+    assert halves["y1a"].size == measure.PERIODS_SETTLE + 512
     # period 0 ends at the first rising edge after the release at 4.25 periods
     assert halves["ends2"][0] == pytest.approx(5 * PERIOD, abs=100e-9)
     assert halves["ends1"][0] == pytest.approx(4.5 * PERIOD, abs=100e-9)
-    assert np.array_equal(halves["bit"], decisions[4:4 + 64 + 512].astype(float))
+    assert np.array_equal(halves["bit"], decisions[4:4 + measure.PERIODS_SETTLE + 512].astype(float))
 
     # the phase 1 and 2 transfers of period 10 are B's and A's packets on y1
     gain, vref, x = 1 / 7, 0.4, 0.4 * LEVEL
@@ -62,7 +62,7 @@ def test_halves_are_read_at_the_ends_of_both_phases():
 
 def test_clean_record_has_no_wrong_packet():
     wrong, checked, largest, found = measure.wrong_packets(synthetic())
-    assert (wrong, checked, found) == (0, 2 * (64 + 512 - 1), [])
+    assert (wrong, checked, found) == (0, 2 * (measure.PERIODS_SETTLE + 512 - 1), [])
     assert largest < 1e-9
 
 

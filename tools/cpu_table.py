@@ -16,7 +16,7 @@ from collections import defaultdict
 # first match wins
 KINDS = [
     ("transistor modulator runs", r"/modulator_dc/|/transistors_[+-]"),
-    ("model characterisations", r"/model_sine/|/model_agreement/|/model_record/"),
+    ("model characterisations", r"/model_sine/|/modulator_agreement/|/model_record/"),
     ("offset samples", r"/integrator1_offset/"),
     ("faults", r"/faults?/|/var/tmp/signoff-"),
     ("decimator flow", r"decimator_flow|/flow/|openroad|yosys"),

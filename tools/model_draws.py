@@ -9,7 +9,10 @@ the power spectra of the draws, with jackknife standard errors, because the
 1-bit loop is chaotic and a single draw moves by about 0.6 dB with any change
 of a parameter. The DC densities are those of ``bench.py agreement``.
 
-    python3 tools/model_draws.py PARAMETERS --seeds 260 --jobs 2 [--sine] [--dc]
+    python3 tools/model_draws.py PARAMETERS --seeds 260 --jobs 2 [--sine] [--dc] [--against OTHER]
+
+With --against, the same seeds are drawn on a second parameter file and the
+differences (PARAMETERS - OTHER) are printed with paired standard errors.
 """
 
 import argparse
@@ -81,6 +84,51 @@ def jackknife(powers):
     return whole, errors
 
 
+def paired_jackknife(powers, others):
+    """Differences of the mean spectra's figures and their paired jackknife
+    standard errors."""
+    count = len(powers)
+    total, other_total = np.sum(powers, axis=0), np.sum(others, axis=0)
+    one, two = figures(total / count), figures(other_total / count)
+    differences = {name: one[name] - two[name] for name in SINE_FIGURES}
+    leave_one_out = []
+    for power, other in zip(powers, others):
+        left, right = figures((total - power) / (count - 1)), figures((other_total - other) / (count - 1))
+        leave_one_out.append({name: left[name] - right[name] for name in SINE_FIGURES})
+    errors = {}
+    for name in SINE_FIGURES:
+        values = np.array([entry[name] for entry in leave_one_out])
+        errors[name] = math.sqrt((count - 1) / count * np.sum((values - values.mean()) ** 2))
+    return differences, errors
+
+
+def draw_all(parameters_path, arguments):
+    work = tempfile.mkdtemp(prefix="model_draws_")
+    jobs = [(parameters_path, noise_seed, work, arguments.sine, arguments.dc)
+            for noise_seed in range(1, arguments.seeds + 1)]
+    try:
+        with multiprocessing.Pool(arguments.jobs) as pool:
+            return pool.map(draw, jobs, chunksize=1)
+    finally:
+        shutil.rmtree(work, ignore_errors=True)
+
+
+def print_differences(results, others, arguments):
+    print(f"against = {os.path.abspath(arguments.against)}")
+    if arguments.sine:
+        differences, errors = paired_jackknife(np.array([result["power"] for result in results]),
+                                               np.array([result["power"] for result in others]))
+        for name in SINE_FIGURES:
+            print(f"difference {name:9s} = {differences[name]:+8.3f}   se {errors[name]:.3f}")
+    if arguments.dc:
+        difference = (np.array([result["density"] for result in results])
+                      - np.array([result["density"] for result in others])) * 50
+        for index, level in enumerate(bench.AGREEMENT_LEVELS):
+            column = difference[:, index]
+            print(f"difference density_{level:+.1f} = {column.mean():+.5f}% of full scale"
+                  f"   se {column.std(ddof=1) / math.sqrt(column.size):.5f}")
+
+
 # ---------------------------------------------------------------- command
 def main(argv):
     parser = argparse.ArgumentParser(prog="model_draws.py", description="Model figures over noise seeds 1 to N.")
@@ -90,6 +138,7 @@ def main(argv):
     parser.add_argument("--sine", action="store_true")
     parser.add_argument("--dc", action="store_true")
     parser.add_argument("--save", help="npz file for the spectra and densities of every draw")
+    parser.add_argument("--against", help="a second parameter file, drawn on the same seeds")
     arguments = parser.parse_args(argv[1:])
     if not (arguments.sine or arguments.dc):
         parser.error("ask for --sine, --dc or both")
@@ -99,17 +148,14 @@ def main(argv):
     if not os.path.isfile(parameters_path):
         parser.error(f"no parameter file {parameters_path}")
 
-    work = tempfile.mkdtemp(prefix="model_draws_")
-    jobs = [(parameters_path, noise_seed, work, arguments.sine, arguments.dc)
-            for noise_seed in range(1, arguments.seeds + 1)]
+    if arguments.against and not os.path.isfile(arguments.against):
+        parser.error(f"no parameter file {arguments.against}")
     try:
-        with multiprocessing.Pool(arguments.jobs) as pool:
-            results = pool.map(draw, jobs, chunksize=1)
+        results = draw_all(parameters_path, arguments)
+        others = draw_all(os.path.abspath(arguments.against), arguments) if arguments.against else None
     except (bench.BenchError, spectrum.SpectrumError, measure.MeasureError) as error:
         print(f"model_draws.py: {error}", file=sys.stderr)
         return 1
-    finally:
-        shutil.rmtree(work, ignore_errors=True)
 
     print(f"parameters = {parameters_path}")
     print(f"draws = {len(results)}")
@@ -135,6 +181,9 @@ def main(argv):
             print(f"density_{level:+.1f}        = {column.mean():+.7f}   se {error:.7f}"
                   f"   ({100 * error / 2:.5f}% of full scale)")
         saved["densities"] = densities
+
+    if others:
+        print_differences(results, others, arguments)
 
     if arguments.save:
         np.savez(arguments.save, **saved)

@@ -2,9 +2,10 @@
 * ============================================================================
 * integrator1_model.sp -- packets against vin and the signed pole
 * ============================================================================
-* One run from reset. The sources vin, rst, q and qb are written by
-* model/integrator.py below the marker: short resets, each followed by one
-* packet of A and one of B at a vin and a bit, then two pole trajectories.
+* One run from reset. The sources vin, rst, q and qb, the options and the
+* waveform file are written by model/integrator.py at the markers: short
+* resets, each followed by one packet of A and one of B at a vin and a bit,
+* or by a pole trajectory.
 
 .include ip/integrator2.spice
 
@@ -40,7 +41,7 @@ xint2     out1 vcm vrefp vrefn out2
 +         p1 p1b p1d p1db p2 p2b p2d p2db br1 br1b br0 br0b
 +         rst ibias2 vdd 0  integrator2
 
-.options reltol=1e-5
+*OPTIONS*
 .save v(out1) v(clk) v(rst) v(vdd) v(vin_source) v(vcm_source)
 
 * ---------------------------------------------------------------- sources
@@ -51,6 +52,6 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10n *STOP* 0 50n
-wrdata integrator1_model.txt v(out1) v(clk) v(rst) v(vdd) v(vin_source) v(vcm_source)
+wrdata *WAVES* v(out1) v(clk) v(rst) v(vdd) v(vin_source) v(vcm_source)
 .endc
 .end
