@@ -6,7 +6,9 @@ The plan was reviewed before design by reviewers who had only the
 specification and the plan. Findings R1 to R8 came from that review and C1 to
 C3 from a second reading of the plan. F1 to F3 came from a review of the
 first transistor modulator, read as netlists and waveforms, and T1 from a
-review of the plan's CPU budget against the first full build. Every finding
+review of the plan's CPU budget against the first full build. T4 to T6 and
+T9 came from a review of the CI structure, which read the netlists, decks
+and run folders of the landed project. Every finding
 below held for the design as it stood. The table gives the failing case, its
 severity, the fix taken and the bench or run that covers it here.
 
@@ -122,9 +124,10 @@ severity, the fix taken and the bench or run that covers it here.
        their ready source 50 ns into phase 2.
      - Bench comparator_decision (logarithmic sweep of the difference, both
        signs, inp driven by ota2 through integrator 2's feedback) and row
-       comparator_ready; modulator_dc prints lost_packets, with the rows
-       lost_packets (every corner) and lost_packets_typical (four levels at
-       tt); the planted circuit fault that weakens the comparator's tail.
+       comparator_ready; modulator_agreement and modulator_dc print
+       lost_packets, with the rows lost_packets (the agreement's nine runs,
+       every corner) and lost_packets_typical (four levels at tt); the
+       planted circuit fault that swaps the comparator's ready gate.
    * - F2
      - The plan let a late decision only delay a floating plate and set no
        bound on the decision time, so a comparator that never decides drops
@@ -155,12 +158,70 @@ severity, the fix taken and the bench or run that covers it here.
        conditions of CI and the densities stay within 0.01% of full scale
        of the trtol = 1 runs. The CPU time of each kind of run is measured
        and recorded, and CI is timed on two cores.
-     - Rows wrong_packets, wrong_packets_typical and
-       wrong_packets_agreement (benches/measure.py, tests/test_packets.py
-       on excerpts in tests/cases); row comparator_hold; the step
-       validation in the note 'modulator_dc: a packet lost to the time
-       step', with its miss at ss, level 0, on the CI deck; the deck store
-       that simulates a deck shared by two benches once
-       (model/deckstore.py, tests/test_deckstore.py); the CPU table and the
-       two-core wall time in the README, from the clean-clone CI runs of
-       commits 5a348a3 and 8dbbd70 pinned to two cores.
+     - Rows wrong_packets (the nine runs of modulator_agreement) and
+       wrong_packets_typical (modulator_dc) with benches/measure.py and
+       tests/test_packets.py on excerpts in tests/cases; row
+       comparator_hold; the step validation in the note 'modulator_dc: a
+       packet lost to the time step', with its miss at ss, level 0, on the
+       CI deck. The cuts taken since: breakpoints over the start of phase 1
+       in place of trtol = 1, 32 settling periods in place of 64, the
+       first-integrator characterisation split into packet, pole and
+       short-reset settling decks, and the agreement's transistor decks
+       started beside its characterisation (notes 'CI without shared runs'
+       and 'Model characterisation: CPU cost'). The CPU table and the wall
+       times are in the README.
+   * - T4
+     - The budget of about 200 CPU-minutes used the cheapest measured
+       rates. At the rates of the last clean-clone run the structure with
+       thirteen transistor runs and fifteen characterisations costs about
+       236 CPU-minutes, about 129 minutes on two cores, past the 120-minute
+       stop.
+     - serious (budgets)
+     - The budget is set at the last measured rates: a clean-clone run
+       pinned to two cores within about 105 minutes. The cost was cut
+       without reducing any row, corner, level or sample: 32 settling
+       periods (the loop is within its steady range by period 20 at ff,
+       level +0.5), and the split characterisation, each measured against
+       the landed figures on the mean of fixed noise draws.
+     - The README's CPU table and the wall times on eight cores and pinned
+       to two cores; notes 'CI without shared runs' and 'Model
+       characterisation: CPU cost'.
+   * - T5
+     - One agreement corner ran its characterisation and then its
+       transistor decks one or two at a time, so its last run held the
+       critical path while other cores were idle.
+     - serious (budgets)
+     - modulator_agreement starts its three transistor decks first and
+       runs the characterisation's decks beside them as its slots free.
+       Every ngspice process of a command bench takes a slot. Because
+       signoff already runs one worker per CPU, and two runs sharing a core
+       each took 1.5 times the CPU time of a run alone, a bench has half as
+       many slots as the CPUs of its affinity, and one below four CPUs
+       (model/ngspice.py).
+     - The wall times on eight cores and pinned to two in the README; note
+       'CI without shared runs'.
+   * - T6
+     - The landed agreement bench printed error_pct as the worst difference
+       between model and transistors (0.035%), while function_corners now
+       reads modulator_agreement.error_pct as the transistors' own density
+       error, so a renamed bench would have passed function_corners on the
+       wrong figure.
+     - serious (ordinary operation)
+     - modulator_agreement prints error_pct as the worst |density - level|
+       of its transistor runs, agreement_pct as the worst |model -
+       transistors| and power_uw as the largest power of the three levels.
+       No row on it has a level, so its nine runs are made once.
+     - tests/test_model.py holds the two figures apart with unequal values
+       in both orders and takes the worst level in either order; rows
+       function_corners, analog_power, model_agreement, lost_packets and
+       wrong_packets.
+   * - T9
+     - The model's settling deck was the locked settling row's own bench,
+       so a shorter-reset copy for the model would change that row's
+       condition; hd2 was judged only at nominal corners.
+     - minor (budgets)
+     - The model's decks are its own (model/decks): the settling copy
+       releases reset in period 1, and the settling row keeps its bench.
+       Each change of the characterisation is judged on every one of the
+       hd2 row's ten mismatch samples.
+     - Note 'Model characterisation: CPU cost', section 6.

@@ -6,10 +6,13 @@ import subprocess
 import threading
 from concurrent.futures import ThreadPoolExecutor
 
-# A bench never runs more ngspice processes at once than the CPUs it was
-# given, however many threads ask for one.
+# signoff already runs one worker per CPU, and two ngspice runs sharing one
+# core each took 1.5 times the CPU time of a run alone. A bench therefore
+# runs at most half as many ngspice processes at once as the CPUs it was
+# given, and one below four CPUs.
 CORES = len(os.sched_getaffinity(0))
-_slots = threading.BoundedSemaphore(CORES)
+SLOTS = max(1, CORES // 2)
+_slots = threading.BoundedSemaphore(SLOTS)
 
 FAILURE_MARKERS = ("Error:", "error:", "simulation(s) aborted", "Timestep too small")
 

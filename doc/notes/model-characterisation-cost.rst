@@ -200,3 +200,88 @@ ff      352.2            257.1
 The split saved 20% to 32%. The looser pole (reltol = 1e-3) was not tried,
 because the split already fails at reltol = 1e-4. Whether the packet deck or
 the pole deck moves hd2_dbc was not measured.
+
+6 Split decks taken
+===================
+
+The plan bounds a cheaper characterisation by its effect on the model,
+judged on the mean of fixed noise draws: sndr_db at ss by less than 0.1 dB,
+hd2_dbc by less than 1 dB on each of the hd2 row's ten mismatch samples,
+and every DC density by less than 0.005% of full scale. Under these bounds
+the first integrator's characterisation now runs four decks side by side.
+
+===========================  ==============================================
+Deck                         Settings
+===========================  ==============================================
+integrator1_packets          the packets of the old combined deck, stopping
+                             at the last packet reading, reltol = 1e-5 with
+                             the default solver
+integrator1_pole             the two pole trajectories from period 4,
+                             reltol = 1e-3 with KLU
+integrator1_settling         the model's own copy of the settling bench,
+                             reset released a quarter into period 1 rather
+                             than period 4, KLU (model/decks)
+integrator1_noise            unchanged
+===========================  ==============================================
+
+The packet deck reproduces the packet terms of the combined deck to every
+printed digit at all thirteen conditions of the comparison (tt, ss and ff
+without mismatch, and the ten samples at tt), because ngspice takes the same
+steps until the last packet reading. With KLU the packets ran 10% faster,
+but their second-order terms moved by a few microvolts, and hd2_dbc moved
+by -1.31 dB (standard error 0.08 dB) on sample 1, +0.86 dB on sample 2,
++0.73 dB on sample 5 and -0.56 dB at tt without mismatch, so KLU stays out
+of the packet deck. A parameter file with the old packet terms and the new
+pole and settling terms read within 0.03 dB of the old one on sample 1.
+
+The comparison was made on 2026-12-24. The reference parameters came from
+``signoff sim signoff/modulator.toml model_sine --corner tt,ss,ff --samples
+0`` and ``... --corner tt --samples 10`` on the decks of commit 58e2a10, and
+the new ones from the same commands on the split decks. The pole at
+reltol = 1e-3 was run from the new pole decks of those folders. The figures
+were drawn by ``tools/model_draws.py NEW --against OLD`` on the same seeds,
+200 seeds for the nominal corners and 50 for the samples. The differences
+(new less old) are listed below with their paired standard errors.
+
+=====================  ===========  ===========  =========================
+Figure                 New          Difference   Standard error
+=====================  ===========  ===========  =========================
+sndr_db, ss            82.448       +0.088       0.046
+hd2_dbc, ss            -94.714      +0.022       0.039
+density -0.5, tt                    -0.00061%    0.00009%
+density +0.5, tt                    +0.00055%    0.00009%
+density -0.5, ss                    -0.00103%    0.00009%
+density +0.5, ss                    +0.00123%    0.00010%
+density -0.5, ff                    -0.00119%    0.00011%
+density +0.5, ff                    +0.00090%    0.00012%
+=====================  ===========  ===========  =========================
+
+The densities at level 0 did not move. The reltol = 1e-4 pole of the first
+split read sndr_db at ss +0.012 dB (0.046 dB) from the reference; the
+looser pole moved pole_error by at most 2.2e-5 per period (ss) and took
+the rest of the 0.088 dB. hd2_dbc on the hd2 row's samples at tt is listed
+below.
+
+======  ===========  ===========  ===============
+Sample  New (dBc)    Difference   Standard error
+======  ===========  ===========  ===============
+1       -98.09       +0.02        0.11
+2       -96.10       -0.03        0.08
+3       -95.19       +0.02        0.07
+4       -95.33       -0.17        0.09
+5       -96.51       -0.10        0.10
+6       -95.77       -0.04        0.06
+7       -96.64       +0.21        0.10
+8       -96.10       +0.11        0.10
+9       -97.79       -0.09        0.12
+10      -97.17       +0.01        0.09
+======  ===========  ===========  ===============
+
+Every figure is inside its bound. The CPU time of the decks, sampled from
+/proc while the thirteen characterisations ran on a loaded machine, was
+150 to 165 s for the packet deck, 50 to 57 s for the short-reset settling
+deck and 13 to 16 s for the comparator deck. The pole deck took 60 to 85 s
+at reltol = 1e-4 and 18 to 20 s at 1e-3 (run alone). The whole
+characterisation came to about 300 s at reltol = 1e-4 on that machine, and
+about 245 s with the looser pole, against 330 to 367 s for the combined
+deck in section 1.
