@@ -124,8 +124,8 @@ phase_timing at tt on 2026-12-23 (schematic).
 
 Every row of the specification and of the project is listed below with its
 worst figure over its corners, levels and samples. The figures come from
-one run of the CI script in a clean clone of commit 8dbbd70, pinned to two
-cores and started on 2026-12-24, in which both configurations ended SIGNOFF
+one run of the CI script in a clean clone of commit 0b58091, pinned to two
+cores and started on 2026-12-25, in which both configurations ended SIGNOFF
 PASS and signoff/pending was empty. The
 source says whether the figure comes from the extracted first integrator
 (with the other blocks as schematics), from schematics alone, from the
@@ -136,9 +136,9 @@ drawn cells are extracted by their layout keys.
 =======================  ============  ==================  ===================
 Row                      Limit         Worst (where)       Source
 =======================  ============  ==================  ===================
-analog_power             <= 36 uW      24.71 uW (tt, 0.5)  extracted core
-function_typical         <= 0.5%       0.207% (tt, -0.6)   extracted core
-function_corners         <= 0.5%       0.233% (ff, 0.5)    extracted core
+analog_power             <= 36 uW      24.71 uW (tt)       extracted core
+function_typical         <= 0.5%       0.206% (tt, -0.6)   extracted core
+function_corners         <= 0.5%       0.318% (ff, -0.5)   extracted core
 ota1_gain                >= 60 dB      68.45 dB (ff)       extracted ota1
 ota1_phase_margin        >= 60 deg     86.9 deg (ff)       extracted ota1
 settling                 <= 0.1%       0.084% (ss)         extracted core
@@ -147,11 +147,11 @@ offset                   <= 1 mV       0.349 mV (ff, s24)  extracted core,
                                                            30 samples
 ota2_phase_margin        >= 45 deg     83.9 deg (ff)       schematic
 bias_startup             <= 100 us     4.63 us (ss, 1 us)  schematic
-sndr                     >= 80 dB      82.9 dB (ss)        model
-sndr_stretch             >= 86 dB      82.9 dB (ss)        model, missed,
+sndr                     >= 80 dB      82.6 dB (ss)        model
+sndr_stretch             >= 86 dB      82.6 dB (ss)        model, missed,
                                                            gates nothing
-hd2                      <= -70 dBc    -94.6 dBc (tt, s8)  model, 10 samples
-model_agreement          <= 1%         0.035% (ss)         model and
+hd2                      <= -70 dBc    -94.4 dBc (tt, s3)  model, 10 samples
+model_agreement          <= 1%         0.033% (ss)         model and
                                                            extracted core
 decimator_bench          0 failures    0 (272 words)       logic
 decimator_reset          0 unknown     0                   logic
@@ -162,7 +162,7 @@ integrator1_pole         <= 0.3%       0.195% (ff)         extracted core
 comparator_ready         <= 50 ns      5.60 ns (ss)        schematic
 comparator_hold          0             0                   schematic
 lost_packets (both)      0             0                   extracted core
-wrong_packets (three)    0             0                   extracted core
+wrong_packets (both)     0             0                   extracted core
 ota2_gain                >= 60 dB      69.81 dB (ss)       schematic
 phase_gap                >= 0.5 ns     0.689 ns (ff)       schematic
 =======================  ============  ==================  ===================
@@ -173,24 +173,22 @@ tt is the nominal figure of the hd2 samples' range.
 ===================  ==============  ==============  ==============
 Figure               tt (10 samples) ss              ff
 ===================  ==============  ==============  ==============
-sndr_db              81.5 to 82.7    82.9            --
-hd2_dbc              -99.4 to -94.6  -94.9           --
-y1 peak (V)          0.273 to 0.276  0.273           --
-y2 peak (V)          0.217 to 0.264  0.219           --
+sndr_db              81.4 to 82.4    82.6            --
+hd2_dbc              -99.5 to -94.4  -96.0           --
+y1 peak (V)          0.272 to 0.277  0.275           --
+y2 peak (V)          0.219 to 0.263  0.222           --
 a c / d              0.251           0.251           --
-agreement (%)        0.009           0.035           0.029
+agreement (%)        0.009           0.033           0.030
 ===================  ==============  ==============  ==============
 
-The five planted faults were caught: a Ci1 unit flipped in the layout and
-ota1's cascode bias swapped (LVS of integrator1), the comparator's ready
-gate swapped (comparator_ready), ota2's output cascode with its gate on the
-output and a comb of the decimator without its own delay (decimator_bench:
-252 failures). The cascode fault drops ota2's gain to 6.8 to 16.4 dB over
-vcm +/- 0.3 V at the three corners (signoff sim of ota2_ac on a patched
-copy of commit 347f259), so CI aims it at the ota2_gain row, a few seconds
-of ota2_ac. It also drops the model's SNDR at ss to 61.0 dB (the fault run
-of the CI run of commit de5cac8, when it was aimed at sndr); CI no longer
-runs that, because it costs a characterisation of its own.
+The six planted faults of the same run were caught: a Ci1 unit flipped in
+the layout and ota1's cascode bias swapped (LVS of integrator1), the
+comparator's ready gate swapped (comparator_ready), ota2's output cascode
+with its gate on the output, twice, and a comb of the decimator without its
+own delay (decimator_bench: 252 failures). The cascode fault drops ota2's
+gain to 6.8 to 16.4 dB over vcm +/- 0.3 V at the three corners (ota2_gain),
+and the model's SNDR at ss to 61.1 dB (sndr), the circuit fault that moves
+a figure of the model.
 
 6 Bench figures
 ===============
@@ -203,7 +201,7 @@ follows.
 =====================  =====================================================
 Figure                 Definition
 =====================  =====================================================
-modulator_dc           vin = vcm + 0.4 V x level. 4 periods of reset, 64 to
+modulator_dc           vin = vcm + 0.4 V x level. 4 periods of reset, 32 to
 error_pct              settle, 512 measured. The bits are read in the middle
                        of phase 1, weighted by a triangular window, mapped
                        to -1..+1 and compared with level. The error is given
@@ -233,17 +231,17 @@ bias_startup           time from the end of the supply ramp until both bias
 settle_us              currents stay within 1% of the values of a second
                        bias held in its conducting state in the same deck;
                        the run fails if they never get there
-modulator_dc           count of phases 2 after reset, of 576, in which
+modulator_dc           count of phases 2 after reset, of 544, in which
 lost_packets           ready never rose, so A's reference packet was lost
-modulator_dc           count of transfers of the first integrator, of 1,150
-wrong_packets          (both phases of the 575 periods after the first),
+modulator_dc           count of transfers of the first integrator, of 1,086
+wrong_packets          (both phases of the 543 periods after the first),
                        whose change of y1 lies more than 10 mV from the
                        packet fitted to the recorded bit and the previous
                        half's y1. y1 is read 10 ns before each clock edge.
                        A packet from the wrong reference is 114 mV off. The
                        run fails if the packets of the two bits are not
-                       2a Vref apart within 10%. model_agreement prints the
-                       same count over its three transistor runs
+                       2a Vref apart within 10%. modulator_agreement prints
+                       both counts summed over its three transistor runs
 comparator_decision    clock (clkc at vdd/2) to ready (at vdd/2), worst over
 ready_ns               20 decisions from 0.1 mV to 300 mV of both signs, inp
                        driven by ota2 with the bias cell inside
@@ -338,11 +336,12 @@ the next reading (note 'Model: packets read after an early reset release').
 model_sine runs the model on a -6 dBFS sine on bin 41 of 65,536 periods
 (160.156 Hz) after 1,024 periods of settling, and computes the figures with
 model/spectrum.py (Hann window, signal and harmonic windows of +/-3 bins,
-DC bins 0 to 3 left out, noise up to 1 kHz). model_agreement runs the
-transistor modulator (modulator_dc) and the model at vin = vcm - 0.2 V, vcm
-and vcm + 0.2 V, each over 64 settling and 512 measured periods, and gives
-the worst difference of the triangular-weighted densities in percent of the
-0.8 V full scale.
+DC bins 0 to 3 left out, noise up to 1 kHz). modulator_agreement runs the
+transistor modulator (the modulator_dc deck) and the model at
+vin = vcm - 0.2 V, vcm and vcm + 0.2 V, each over 32 settling and 512
+measured periods. It gives agreement_pct, the worst difference of the
+triangular-weighted densities in percent of the 0.8 V full scale, and the
+transistors' own error_pct and power_uw, the worst over the three levels.
 
 The transistor modulator was run on a coherent -6 dBFS sine on bin 7 of
 4,096 periods (437.5 Hz) at tt, after 64 settling periods, at four phases

@@ -53,7 +53,7 @@ netlist stands in every bench. The top cell has the ports below.
 ## 2 Results
 
 The figures below come from one run of `taskset -c 0,1 bash .ci/run` in a
-clean clone of commit 8dbbd70, started on 2026-12-24 with an empty HOME,
+clean clone of commit 0b58091, started on 2026-12-25 with an empty HOME,
 in which signoff/integrator1.toml and signoff/modulator.toml both ended
 SIGNOFF PASS and signoff/pending was empty. The first integrator and ota1 are
 simulated from their extracted layout and every other block from its
@@ -63,9 +63,9 @@ levels and samples is given.
 
 | Row | Limit | Worst (where) | Source | Status |
 |---|---|---|---|---|
-| analog_power | at most 36 uW | 24.71 uW (tt, level 0.5) | extracted core | met |
-| function_typical | at most 0.5% | 0.207% (tt, level -0.6) | extracted core | met |
-| function_corners | at most 0.5% | 0.233% (ff, level 0.5) | extracted core | met |
+| analog_power | at most 36 uW | 24.71 uW (tt, worst of three levels) | extracted core | met |
+| function_typical | at most 0.5% | 0.206% (tt, level -0.6) | extracted core | met |
+| function_corners | at most 0.5% | 0.318% (ff, level -0.5) | extracted core | met |
 | ota1_gain | at least 60 dB | 68.45 dB (ff) | extracted ota1 | met |
 | ota1_phase_margin | at least 60 deg | 86.9 deg (ff) | extracted ota1 | met |
 | settling | at most 0.1% | 0.084% (ss) | extracted core | met |
@@ -73,10 +73,10 @@ levels and samples is given.
 | offset | at most 1 mV | 0.349 mV (ff, sample 24) | extracted core, 30 samples | met |
 | ota2_phase_margin | at least 45 deg | 83.9 deg (ff) | schematic | met |
 | bias_startup | at most 100 us | 4.63 us (ss, 1 us ramp) | schematic | met |
-| sndr | at least 80 dB | 82.9 dB (ss) | model, ss parameters | met |
-| sndr_stretch | at least 86 dB | 82.9 dB (ss) | model, ss parameters | missed (stretch, gates nothing) |
-| hd2 | at most -70 dBc | -94.6 dBc (tt, sample 8) | model, 10 mismatch samples | met |
-| model_agreement | at most 1% | 0.035% (ss) | model against extracted core | met |
+| sndr | at least 80 dB | 82.6 dB (ss) | model, ss parameters | met |
+| sndr_stretch | at least 86 dB | 82.6 dB (ss) | model, ss parameters | missed (stretch, gates nothing) |
+| hd2 | at most -70 dBc | -94.4 dBc (tt, sample 3) | model, 10 mismatch samples | met |
+| model_agreement | at most 1% | 0.033% (ss) | model against extracted core | met |
 | decimator_bench | 0 failures | 0 of 272 words | logic, Icarus | met |
 | decimator_reset | 0 unknown outputs | 0 | logic, Icarus | met |
 | decimator_routing | 0 violations | 0 | OpenROAD flow, sky130hd | met |
@@ -84,17 +84,19 @@ levels and samples is given.
 | decimator_hold | at least 0 ns | 0.209 ns | flow, slow and fast, 5% derate | met |
 | integrator1_pole (own row) | at most 0.3% | 0.195% (ff) | extracted core | met |
 | comparator_ready (own row) | at most 50 ns | 5.60 ns (ss) | schematic | met |
-| lost_packets, both rows (own) | 0 | 0 (every corner and level) | extracted core | met |
+| lost_packets, both rows (own) | 0 | 0 (the nine agreement runs and the four levels at tt) | extracted core | met |
 | ota2_gain (own row) | at least 60 dB | 69.81 dB (ss) | schematic | met |
 | phase_gap (own row) | at least 0.5 ns | 0.689 ns (ff) | schematic | met |
 | comparator_hold (own row) | 0 | 0 (every corner, both bits) | schematic | met |
-| wrong_packets, all three rows (own) | 0 | 0 (every corner and level, and the nine agreement runs) | extracted core | met |
+| wrong_packets, both rows (own) | 0 | 0 (the nine agreement runs and the four levels at tt) | extracted core | met |
 
-The five planted faults were caught: two in the drawn core by LVS, the
+The six planted faults were caught: two in the drawn core by LVS, the
 comparator's ready gate by comparator_ready, ota2's output cascode by
-ota2_gain (6.78 dB at ss), and a missing comb delay by decimator_bench.
-Every figure of the rows that the run of commit 5a348a3 also held is the
-same to the digits shown. The model,
+ota2_gain (6.78 dB at ss) and by sndr (the model's SNDR at ss fell to
+61.1 dB), and a missing comb delay by decimator_bench. The model's figures
+moved with the split characterisation (sndr 82.9 to 82.6 dB on one noise
+draw), and function_corners now reads the transistors' own error at all
+three levels rather than at level 0.5 alone. The model,
 the decimator, the DC transfer at thirteen levels, the mismatch runs and
 the corner crossings are in the datasheet.
 
@@ -134,137 +136,98 @@ results are recorded in the datasheet.
 
 ### 3.1 CI time
 
-CI holds thirteen distinct transistor modulator runs on the extracted first
-integrator: the seven of modulator_dc and the nine of model_agreement (three
-levels at each corner), of which the agreement runs at level 0.5 are the
-same decks as modulator_dc's at level 0.5. Each run places breakpoints every
-0.5 ns in the first 11 ns of phase 1 and otherwise steps at the default
-trtol, in place of trtol = 1 everywhere. That step was accepted after the
-thirteen transistor conditions of CI read no wrong or lost packet and
-densities within 0.01% of full scale of the trtol = 1 runs (note
-'modulator_dc: a packet lost to the time step'); on the decks as CI writes
-them one condition lies 0.0137% away (section 4).
+CI holds thirteen transistor modulator runs on the extracted first
+integrator: the four levels of function_typical in modulator_dc, and the
+nine runs of modulator_agreement (DC -0.5, 0 and +0.5 of full scale at each
+corner), which also carry function_corners, analog_power, lost_packets and
+wrong_packets. Every bench simulates every deck that it judges, and nothing
+is kept between runs or benches. Each run places breakpoints every 0.5 ns in
+the first 11 ns of phase 1 and otherwise steps at the default trtol, in
+place of trtol = 1 everywhere. That step was accepted after the thirteen
+transistor conditions of CI read no wrong or lost packet and densities
+within 0.01% of full scale of the trtol = 1 runs (note 'modulator_dc: a
+packet lost to the time step'); on the decks as CI writes them one
+condition lies 0.0137% away (section 4).
 
-A deck that two benches run the same way is simulated once. The deck store
-(model/deckstore.py) keys each deck by the SHA-256 of what ngspice reads:
-the deck with its included files read in, without comment lines and
-without a .param line that a later line sets to the same value, and the
-.spiceinit files and the ngspice binary. The first bench to run a deck
-keeps its log and the files it writes under build/runs; a later deck of
-the same key copies them and notes where from in DECK.store, and a bench
-that finds the key being simulated waits for it. modulator_dc is a command
-bench for this (benches/modulator_dc.py runs benches/modulator_dc.sp at
-the run's level), so the three agreement runs at level 0.5 read
-modulator_dc's runs, and model_sine and model_agreement share the
-characterisation at ss. `make signoff` empties build/runs first. The
-modulator_dc run at tt, level 0.5, wrote the same waveform file, byte for
-byte, as the deck bench of the CI run of commit de5cac8, and
-model_agreement at tt read the same parameters and densities, with its
-level-0.5 run copied (signoff sim of each, 2026-12-24).
+The cost was cut without reducing any row, corner, level, sample or limit:
 
-The planted ota2 cascode fault is aimed at the cheapest row that catches
-it, ota2_gain (60 dB over vcm +/- 0.3 V, plan section 5), on ota2_ac: with
-the fault ota2's gain reads 6.8 to 16.4 dB (the fault run of the two-core
-CI run of commit 8dbbd70). Before, it was aimed at sndr,
-which cost a characterisation at ss of its own.
+- a transistor run counts 32 settling periods after reset in place of 64.
+  At ff, level +0.5, the loop is back within its steady range by period 20,
+  and every other CI condition by period 10 (note 'CI without shared
+  runs');
+- the first integrator's characterisation runs four decks: the packets at
+  reltol = 1e-5 as before, the pole at reltol = 1e-3 with KLU, and the
+  model's own copy of the settling bench with reset released in period 1.
+  On the mean of fixed noise draws, sndr at ss moved by 0.09 dB, hd2 by at
+  most 0.21 dB on each of the hd2 row's ten samples and every DC density
+  by at most 0.0012% of full scale (note 'Model characterisation: CPU
+  cost', section 6);
+- a command bench runs at most half as many ngspice processes at once as
+  it has CPUs, because two runs sharing a core each took 1.5 times the CPU
+  time of one alone. modulator_agreement starts its transistor decks first,
+  so on eight cores they run beside its characterisation.
 
-The CPU time by kind of run is given below. The two measured columns were
-sampled from /proc by tools/cpu_watch.py during clean-clone CI runs pinned
-to two cores, and summed by tools/cpu_table.py. The watcher misses magic,
-netgen and the flow's tools, so the layout, DRC, LVS, extraction and flow
-rows undercount them; signoff's report gives the drawn core's DRC, LVS and
-extraction 42 s of wall time. The first column is the same count of runs
-at the per-run CPU time of the decks of commit 96b8057 (about 17
-CPU-minutes a transistor run at trtol = 1, from the ratio of Newton
-iterations of full runs at trtol = 1 and with the breakpoints, 2.0 to 2.2).
+The CPU time by kind of run is given below. It was sampled from /proc by
+tools/cpu_watch.py during the clean-clone CI run of commit 0b58091 pinned
+to two cores, and summed by tools/cpu_table.py over the processes of that
+clone and of signoff's fault copies. The watcher misses Magic, netgen and
+the flow's tools, so the layout, DRC, LVS, extraction and flow rows
+undercount them; signoff's report gives the drawn core's DRC, LVS and
+extraction 44 s of wall time. The run of commit 8dbbd70 is given beside it.
 
-| Kind of run | Runs | 96b8057, estimated (CPU min) | 5a348a3, measured (CPU min) | 8dbbd70, measured (CPU min) |
-|---|---|---|---|---|
-| transistor modulator runs: modulator_dc | 7 | about 120 | 57.8 | 66.0 |
-| transistor modulator runs: model_agreement | 9 (6 simulated in 8dbbd70) | about 155 | 104.9 | 56.6 |
-| model characterisations | 15 (13 in 8dbbd70) | about 89 | 87.6 (with the ota2 fault's) | 68.9 |
-| offset samples | 90 | 29 | 29.0 | 19.1 |
-| other spec runs (ac, settling, pole, bias, phases, comparator) | about 22 | 11.2 | 11.2 | 10.4 |
-| faults (decimator, comparator, ota2 cascode, two LVS) | 5 | 2.0 | 2.0 | 1.7 |
-| decimator bench and flow | 2 | 0.1 (flow not sampled) | 0.1 (flow not sampled) | 0.0 (flow not sampled) |
-| layout, gm/ID tables, DRC, LVS, extraction, pytest, signoff itself | | 4.4 | 4.4 | 2.7 |
-| total | | about 410 | 297.0 | 225.2 |
+| Kind of run | Runs (0b58091) | 8dbbd70 (CPU min) | 0b58091 (CPU min) |
+|---|---|---|---|
+| transistor modulator runs | 13 | 122.6 | 116.2 |
+| model characterisations (3 agreement, 1 sndr, 10 hd2, 1 for the sndr fault) | 15 | 68.9 (13) | 47.8 |
+| offset samples | 90 | 19.1 | 19.3 |
+| other spec runs | 23 | 10.4 | 10.3 |
+| faults (decimator, comparator, ota2 cascode twice, two LVS) | 6 | 1.7 | 1.8 |
+| decimator bench and flow, layout, gm/ID tables, DRC, LVS, extraction, pytest, signoff itself | | 2.7 | 0.6 (flow and Magic not sampled) |
+| total | | 225.2 | 196.1 |
 
-The clean-clone run of commit 5a348a3 took 9129 s (152 minutes). Between
-the two measured runs, commit de5cac8 made the model benches run one
-ngspice deck at a time below eight CPUs (the agreement runs' transistor
-decks after the characterisation; they had cost 11.7 CPU-minutes each
-against 8.3 for modulator_dc's, sharing the cores with the
-characterisation) and shortened the offset bench's reset to two periods,
-with KLU (note 'integrator1: time step of the offset bench'); commit
-8dbbd70 added the deck store and aimed the ota2 fault at ota2_gain.
+The transistor runs took 8.0 to 9.8 CPU-minutes each.
 
-The clean-clone run of commit 8dbbd70 with an empty HOME, pinned to two
-cores (`taskset -c 0,1 bash .ci/run`, 2026-12-24), was green and took
-7377 s (123 minutes; signoff's spec check of the modulator alone 7157 s):
-both configurations ended SIGNOFF PASS and signoff/pending was empty. It
-is above the aim of about 110 minutes and above the 120 minutes at which
-CI is stopped, so CI still does not land on a two-core machine. What holds
-it:
+| Run | Commit | Cores | Wall time |
+|---|---|---|---|
+| `taskset -c 0,1 bash .ci/run`, clean clone, empty HOME, 2026-12-25 | 0b58091 | 2 | 6213 s (103.6 minutes) |
+| `bash .ci/run`, clean clone, empty HOME, 2026-12-24 | cd332d1 | 8 | 3482 s (58 minutes) |
+| `taskset -c 0,1 bash .ci/run`, clean clone, empty HOME, 2026-12-24 | 8dbbd70 | 2 | 7377 s (123 minutes) |
 
-- the thirteen transistor runs, 122.6 CPU-minutes, more than half of the
-  total. In this run each took 9.1 to 10.2 CPU-minutes, against 7.6 to 8.6
-  for the same decks in the run of commit 5a348a3; at those, the run would
-  have been about 14 CPU-minutes cheaper;
-- the thirteen characterisations, 68.9 CPU-minutes, of which the first
-  integrator's transfers take most (note 'Model characterisation: CPU
-  cost'); they can't be cut without moving the model's HD2 (section 4);
-- the tail: the run's 225 CPU-minutes would fill two cores for 113
-  minutes. The last agreement run (ff) characterises and then runs its two
-  transistor decks one after the other, about 23 minutes, while the other
-  core runs out of work: in this run signoff started the benches in the
-  order of the rows (the times of the run folders), and agreement's row
-  comes late.
-
-Cuts measured and rejected, each recorded in its note: the default step
-(density 0.034% of full scale off at ff), trtol = 3 (a wrong A packet at
-ss), Gear integration and a comb after both clock edges (costlier), a
-comb of 1 ns (a wrong B packet at tt, level 0.25), a smooth window of short
-steps in place of breakpoints (a wrong B packet at ff in 24 periods;
-'modulator_dc: a packet lost to the time step'), a split characterisation
-(HD2 moved 0.6 dB on the mean of 500 draws; 'Model characterisation: CPU
-cost'), and a longer maximum step in the offset bench (offset moved up to
-0.16 mV; 'integrator1: time step of the offset bench').
+Both runs of 2026-12-24 and 2026-12-25 ended with both configurations
+SIGNOFF PASS and signoff/pending empty. The two-core run of commit 0b58091
+is within the 105 minutes that the plan sets for two cores, at a packing of
+95% (196 CPU-minutes in 2 x 103.6 minutes). While it ran, design
+simulations used four of the other six cores. The eight-core run of commit
+cd332d1 shared the machine with those design runs as well (load average
+near 20), and it still gave every bench as many slots as CPUs, so its
+transistor runs took 10.6 to 12.0 CPU-minutes each; it is far above the aim
+of 30 minutes and says little about an idle machine. No eight-core run of
+commit 0b58091 was made.
 
 ## 4 Open items
 
-- CI time: 123 minutes on two cores for commit 8dbbd70 (section 3.1),
-  against an aim of about 110 and above the 120 at which CI is stopped,
-  after 152 for commit 5a348a3. The cuts listed in section 3.1 were
-  measured and rejected; the breakpoints, the one-deck-at-a-time model
-  benches, the shorter offset bench and the deck store were kept.
-  What holds CI is the thirteen transistor runs (122.6 CPU-minutes), the
-  thirteen characterisations (68.9) and an idle core at the end while the
-  last agreement run finishes.
+- CI on eight cores: the aim of 30 minutes was not reached. The only
+  eight-core run of this structure (commit cd332d1, 58 minutes) shared the
+  machine with design runs. The thirteen transistor runs and the fifteen
+  characterisations set the critical path.
 - The comb of breakpoints misses its own acceptance at one condition. On
-  the decks as CI writes them (the CI runs of commits de5cac8 and 8dbbd70,
-  which read the same thirteen densities), the step reads ss, level 0, at
-  0.0137% of full scale from trtol = 1, above the 0.01% by which it was
-  accepted; the other twelve conditions lie within 0.0076%, and no transfer
-  of any run lies 10 mV from its fit. The hand runs of the acceptance, whose
-  decks differ only in where the step sources stand and what they are
-  called, read it 0.0015% away: the comb's density of 512 periods moves by
-  up to 0.0152% of full scale with the order of the netlist, while the
-  same CI deck at trtol = 1 read the reference to six digits (note 'modulator_dc: a packet lost to the
-  time step', section 'The comb on the deck as CI writes it'). The rows
-  that use the densities keep wide margins (0.233% against 0.5%, 0.035%
-  against 1%).
-- sndr_stretch: the model reads 82.9 dB at ss against the stretch of 86 dB.
+  the decks as CI wrote them for the runs of commits de5cac8 and 8dbbd70,
+  the step read ss, level 0, at 0.0137% of full scale from trtol = 1,
+  above the 0.01% by which it was accepted; the other twelve conditions lie
+  within 0.0076%, and no transfer of any run lies 10 mV from its fit. The
+  comb's density of 512 periods moves by up to 0.0152% of full scale with
+  the order of the netlist, while the same CI deck at trtol = 1 read the
+  reference to six digits (note 'modulator_dc: a packet lost to the time
+  step', section 'The comb on the deck as CI writes it'). The rows that use
+  the densities keep wide margins (0.318% against 0.5%, 0.033% against
+  1%). The comparison was not repeated with 32 settling periods.
+- sndr_stretch: the model reads 82.6 dB at ss against the stretch of 86 dB.
   The ideal second-order loop with one bit reads 84.5 dB at OSR 128, so the
-  stretch waits for the resonator and the multi-bit quantizer. The row is
-  printed and gates nothing.
+  stretch waits for the resonator and a quieter first integrator. The row
+  is printed and gates nothing.
 - The comparator's offset with mismatch reaches -45.9 mV (sigma 26 mV over
   the hd2 row's ten samples), above the 10 mV that the plan calls harmless.
   No row moved with it (datasheet, section 8).
-- The model's single-draw SNDR moves by 0.15 dB when one packet term moves
-  by 1e-9 of its value, so a cheaper characterisation cannot be shown to
-  move the model figures by less than 0.1 dB, and the characterisation was
-  only trimmed (note 'Model characterisation: CPU cost').
 
 The transistor-against-model sine comparison of the model issue is closed:
 on the mean of four 4,096-period records at tt, the transistors read SNDR
