@@ -11,15 +11,18 @@ foreach old [glob -nocomplain ota1.mag ota1_*.mag] { file delete $old }
 # every device free for source and drain stubs.
 set devices {
     ota1_pin    sky130_fd_pr__pfet_01v8_lvt  6     0.5  3
-    ota1_ptail  sky130_fd_pr__pfet_01v8      2     2    8
+    ota1_ptail  sky130_fd_pr__pfet_01v8      2     2    7
+    ota1_ptq    sky130_fd_pr__pfet_01v8      2     2    4
     ota1_pref   sky130_fd_pr__pfet_01v8      2     2    2
     ota1_psrc   sky130_fd_pr__pfet_01v8      2     2    1
+    ota1_pbsrc  sky130_fd_pr__pfet_01v8      2     2    4
     ota1_pcp    sky130_fd_pr__pfet_01v8      0.42  6    1
-    ota1_pmir   sky130_fd_pr__pfet_01v8      4     2    2
-    ota1_pcas   sky130_fd_pr__pfet_01v8      6     2    2
-    ota1_nsink  sky130_fd_pr__nfet_01v8      1     4    1
+    ota1_pmir   sky130_fd_pr__pfet_01v8      2     2    1
+    ota1_pcas   sky130_fd_pr__pfet_01v8      4     2    2
+    ota1_nsink  sky130_fd_pr__nfet_01v8_lvt  0.42  2.95 1
+    ota1_nbias  sky130_fd_pr__nfet_01v8_lvt  0.42  2.95 4
     ota1_ncn    sky130_fd_pr__nfet_01v8      0.42  8    1
-    ota1_ncas   sky130_fd_pr__nfet_01v8      6     2    1
+    ota1_ncas   sky130_fd_pr__nfet_01v8      4     2    1
 }
 
 # With one gate contact the generator shifts the diffusion off the origin, so
@@ -198,35 +201,40 @@ area nwell -24.2  0.3  24.2 13.9
 area nwell -10.5 33.7  10.5 50.0
 
 # ---------------------------------------------------------------- bias pfets
-put ota1_psrc  xmbsrc -16.665 2.4
-put ota1_pref  xmref  -12.34  2.4
-put ota1_ptail xmtail   0     2.4
+put ota1_pbsrc xmbsrc -17.81  2.4
+put ota1_pref  xmref  -10.05  2.4
+put ota1_ptail xmtail   1.145 2.4
 put ota1_psrc  xmcsrc  11.2   2.4
 put ota1_pcp   xmcp    16.38  2.4
 
-# ---------------------------------------------------------------- mirror and cascode pfets
-put ota1_pcas  xmpa   -7.95  8.2
-put ota1_pmir  xmma   -2.65  8.2
-put ota1_pmir  xmmb    2.65  8.2
-put ota1_pcas  xmpb    7.95  8.2
+# ---------------------------------------------------------------- mirror, cascode pfets and tail
+# Half of the tail sits at the ends of this row, in two quarters. The mirror
+# and the quarters are raised so that their gate bars clear the vdd vias.
+put ota1_ptq   xmtail_left  -16.5  8.7
+put ota1_pcas  xmpa         -7.95  8.2
+put ota1_pmir  xmma         -2.65  8.7
+put ota1_pmir  xmmb          2.65  8.7
+put ota1_pcas  xmpb          7.95  8.2
+put ota1_ptq   xmtail_right 16.5   8.7
 
 # ---------------------------------------------------------------- nfet cascodes and bias
 put ota1_ncn   xmcn   -9.0  19.4
 put ota1_ncas  xmna   -1.8  19.4
 put ota1_ncas  xmnb    1.8  19.4
-put ota1_nsink xmbn    6.5  19.4
-put ota1_nsink xmcsnk 12.0  19.4
+put ota1_nbias xmbn   10.625 19.4
+put ota1_nsink xmcsnk 19.6   19.4
 
 # ---------------------------------------------------------------- folding sinks
-# Each unit is one finger of xmsa (A) or xmsb (B). The lower row is the upper
-# one with A and B exchanged, so both sinks share the centre in x.
+# Each unit is one of the ten units of xmsa (A) or xmsb (B). The lower row is
+# the upper one with A and B exchanged, so both sinks share the centre in x.
+set sink_slots {0 1 2 3 4 5 6 7 8 9 10 11}
 set sink_rows {
-    s2 27.3 0 {D B A B A B A B D}
-    s1 29.9 1 {D A B A B A B A D}
+    s2 27.59 0 {D A B A B A B A B A B D}
+    s1 29.61 1 {D B A B A B A B A B A D}
 }
 foreach {row y flip pattern} $sink_rows {
-    foreach kind $pattern k {0 1 2 3 4 5 6 7 8} {
-        put ota1_nsink ${row}_$k [expr {($k - 4) * 5.0}] $y $flip
+    foreach kind $pattern k $sink_slots {
+        put ota1_nsink ${row}_$k [expr {($k - 5.5) * 3.8}] $y $flip
         set role(${row}_$k) $kind
     }
 }
@@ -250,20 +258,21 @@ foreach {row y flip pattern} $input_rows {
 # ============================================================================
 
 # ---------------------------------------------------------------- bias pfets
-foreach {instance stripes} {xmbsrc 1 xmref {0 2} xmtail {0 2 4 6 8} xmcsrc 0 xmcp 0} {
+foreach {instance stripes} {xmbsrc {0 2 4} xmref {0 2} xmtail {0 2 4 6} xmcsrc 0 xmcp 0} {
     foreach index $stripes { tap $instance $index 1.9 }
 }
 foreach index {1 3 5 7} { tap xmtail $index 2.9 }
 tie xmref 1
 tie xmcp 1
-tap xmbsrc 0 2.9
+tap xmbsrc 1 2.9
+tap xmbsrc 3 2.9
 tap xmcsrc 1 2.9
-foreach {instance x} {xmbsrc -16.665 xmref -12.34 xmtail 0 xmcsrc 11.2 xmcp 16.2} {
+foreach {instance x} {xmbsrc -17.81 xmref -10.05 xmtail 1.145 xmcsrc 11.2 xmcp 16.2} {
     gate $instance $x 4.6
 }
 track 1.9  -24.06 24.6
-track 2.9  -11.2   8.175
-track 2.9  -17.97 -17.1
+track 2.9  -11.2   9.32
+track 2.9  -20.26 -15.36
 track 4.6  -19.2  11.36
 track 4.6   16.04 17.2
 jump 12.345 2.9 12.345 3.5
@@ -274,20 +283,30 @@ foreach instance {xmpa xmpb} {
     tap $instance 2 6.8
     tap $instance 1 7.6
 }
-foreach instance {xmma xmmb} {
-    tap $instance 0 9.4
-    tap $instance 2 9.4
-    tap $instance 1 6.8
+tap xmma 0 6.8
+tap xmma 1 9.4
+tap xmmb 0 9.4
+tap xmmb 1 6.8
+foreach instance {xmtail_left xmtail_right} {
+    foreach index {0 2 4} { tap $instance $index 9.4 }
+    foreach index {1 3} { tap $instance $index 6.8 }
 }
 gate xmpa -7.95 12.3
 gate xmpb  7.95 12.3
 gate xmma -2.945 13.0
 gate xmmb  2.945 13.0
+gate xmtail_left  -16.5 11.0
+gate xmtail_right  16.5 11.0
 track 6.8  -10.4  -2.49
 track 6.8    2.49 10.4
 track 9.4  -24.06 24.6
-track 12.3  -8.11 17.2
+track 12.3  -8.11 18.14
 track 13.0  -8.15  2.81
+track 11.0 -19.2  16.66
+track 6.8  -18.95 -11.0
+track 6.8   13.2  18.95
+via2 -19.0 11.0
+via2 -11.0  6.8
 jump -7.95 7.6 -7.95 8.2
 jump  7.95 7.6  7.95 8.2
 
@@ -298,19 +317,20 @@ tap xmna 0 13.0
 tap xmnb 1 15.2
 tap xmna 1 18.6
 tap xmnb 0 18.6
-tap xmbn 1 15.9
-tie xmbn 0
+foreach index {0 2 4} { tap xmbn $index 15.9 }
+tie xmbn 1
+tie xmbn 3
 tap xmcsnk 1 15.9
 tap xmcsnk 0 12.3
 gate xmcn   -9.0 23.2
 gate xmna   -1.8 23.2
 gate xmnb    1.8 23.2
 gate xmbn    6.5 23.9
-gate xmcsnk 12.0 23.9
+gate xmcsnk 19.6 23.9
 track 15.2   2.785  8.15
 track 15.9 -24.4   23.36
 track 23.2  -9.16  12.545
-track 23.9 -17.5   12.16
+track 23.9 -17.5   19.76
 jump -0.655 18.6 -0.8 19.3
 jump  0.655 18.6  0.8 19.3
 
@@ -319,7 +339,7 @@ jump  0.655 18.6  0.8 19.3
 # between folda and foldb to shield them from each other.
 set sink_tracks {s2 25.6 26.3 24.9 s1 31.7 32.4 31.0}
 foreach {row vss folda foldb} $sink_tracks {
-    foreach k {0 1 2 3 4 5 6 7 8} {
+    foreach k $sink_slots {
         set instance ${row}_$k
         tap $instance 1 $vss
         switch $role($instance) {
@@ -329,10 +349,10 @@ foreach {row vss folda foldb} $sink_tracks {
         }
     }
     track $vss   -24.4  23.36
-    track $folda -17.305 13.015
-    track $foldb -17.305 13.015
+    track $folda -18.9 15.65
+    track $foldb -18.9 15.65
 }
-area metal1 -17.5 27.96 16.98 29.24
+area metal1 -18.6 27.96 18.6 29.24
 via1 -17.3 28.3
 jump -17.3 28.3 -17.3 28.9
 
@@ -360,6 +380,7 @@ foreach {row tail folda foldb offset} $input_tracks {
     track $folda  -6.2  6.2
     track $foldb  -6.2  6.2
 }
+track 36.0 10.36 13.6
 track 42.2 -5.6 5.6
 track 41.5 -5.6 5.6
 foreach y {36.0 47.7} {
@@ -392,6 +413,7 @@ line  7.95   8.2  15.2
 line  7.95  15.2  50.9
 line 12.345  3.5  23.2
 line 17.0    4.6  12.3
+line 13.4    6.8  36.0
 line -0.8   19.3  26.3
 line -0.8   26.3  32.4
 line -0.8   32.4  38.1
