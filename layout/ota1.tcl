@@ -19,8 +19,8 @@ set devices {
     ota1_pcp    sky130_fd_pr__pfet_01v8      0.42  6    1
     ota1_pmir   sky130_fd_pr__pfet_01v8      2     2    1
     ota1_pcas   sky130_fd_pr__pfet_01v8      4     2    2
-    ota1_nsink  sky130_fd_pr__nfet_01v8_lvt  0.42  2.95 1
-    ota1_nbias  sky130_fd_pr__nfet_01v8_lvt  0.42  2.95 4
+    ota1_nsink  sky130_fd_pr__nfet_01v8_lvt  0.42  1.5  1
+    ota1_nbias  sky130_fd_pr__nfet_01v8_lvt  0.42  1.5  4
     ota1_ncn    sky130_fd_pr__nfet_01v8      0.42  8    1
     ota1_ncas   sky130_fd_pr__nfet_01v8      4     2    1
 }
@@ -46,6 +46,9 @@ foreach {cell type w l nf} $devices {
     set gap [expr {[string match *pfet* $type] ? 0.32 : 0.275}]
     set shape($cell) [list $w $l $nf $gap [centre $cell]]
 }
+
+# Degeneration resistors, drawn without the generator's guard ring
+device ota1_res sky130_fd_pr__res_high_po_0p35 [list l 10 guard 0]
 
 load ota1 -quiet
 set cuts {}
@@ -221,8 +224,8 @@ put ota1_ptq   xmtail_right 16.5   8.7
 put ota1_ncn   xmcn   -9.0  19.4
 put ota1_ncas  xmna   -1.8  19.4
 put ota1_ncas  xmnb    1.8  19.4
-put ota1_nbias xmbn   10.625 19.4
-put ota1_nsink xmcsnk 19.6   19.4
+put ota1_nbias xmbn    7.5   19.4
+put ota1_nsink xmcsnk 12.6   19.4
 
 # ---------------------------------------------------------------- folding sinks
 # Each unit is one of the ten units of xmsa (A) or xmsb (B). The lower row is
@@ -234,7 +237,7 @@ set sink_rows {
 }
 foreach {row y flip pattern} $sink_rows {
     foreach kind $pattern k $sink_slots {
-        put ota1_nsink ${row}_$k [expr {($k - 5.5) * 3.8}] $y $flip
+        put ota1_nsink ${row}_$k [expr {($k - 5.5) * 2.4}] $y $flip
         set role(${row}_$k) $kind
     }
 }
@@ -300,7 +303,7 @@ gate xmtail_right  16.5 11.0
 track 6.8  -10.4  -2.49
 track 6.8    2.49 10.4
 track 9.4  -24.06 24.6
-track 12.3  -8.11 18.14
+track 12.3  -8.11 17.2
 track 13.0  -8.15  2.81
 track 11.0 -19.2  16.66
 track 6.8  -18.95 -11.0
@@ -317,44 +320,79 @@ tap xmna 0 13.0
 tap xmnb 1 15.2
 tap xmna 1 18.6
 tap xmnb 0 18.6
-foreach index {0 2 4} { tap xmbn $index 15.9 }
+foreach index {0 2 4} { tap xmbn $index 17.3 }
 tie xmbn 1
 tie xmbn 3
-tap xmcsnk 1 15.9
+tap xmcsnk 1 17.3
 tap xmcsnk 0 12.3
 gate xmcn   -9.0 23.2
 gate xmna   -1.8 23.2
 gate xmnb    1.8 23.2
 gate xmbn    6.5 23.9
-gate xmcsnk 19.6 23.9
+gate xmcsnk 12.6 23.9
 track 15.2   2.785  8.15
 track 15.9 -24.4   23.36
 track 23.2  -9.16  12.545
-track 23.9 -17.5   19.76
+track 23.9 -17.5   12.76
+track 17.3   3.76  19.36
 jump -0.655 18.6 -0.8 19.3
 jump  0.655 18.6  0.8 19.3
 
 # ---------------------------------------------------------------- folding sinks
-# Sink gates meet on one metal1 plate between the rows. The vss track runs
-# between folda and foldb to shield them from each other.
-set sink_tracks {s2 25.6 26.3 24.9 s1 31.7 32.4 31.0}
-foreach {row vss folda foldb} $sink_tracks {
+# Sink gates meet on one metal1 plate between the rows, which reaches the nbn
+# line through an arm between the left dummies. The source tracks run
+# between folda and foldb to shield them from each other. Dummies are tied
+# to the ring by metal1 at their row.
+set sink_tracks {s2 25.7 25.1 26.3 24.5 27.59 s1 31.5 32.1 30.9 32.7 29.61}
+foreach {row dega degb folda foldb y} $sink_tracks {
     foreach k $sink_slots {
         set instance ${row}_$k
-        tap $instance 1 $vss
         switch $role($instance) {
-            D { dummy $instance }
-            A { tap $instance 0 $folda }
-            B { tap $instance 0 $foldb }
+            D {
+                dummy $instance
+                set x [expr {$k == 0 ? -23.2 : 23.2}]
+                area metal1 [stripe $instance [expr {$k == 0 ? 0 : 1}]] [expr {$y - 0.115}] $x [expr {$y + 0.115}]
+            }
+            A { tap $instance 0 $folda ; tap $instance 1 $dega }
+            B { tap $instance 0 $foldb ; tap $instance 1 $degb }
         }
     }
-    track $vss   -24.4  23.36
-    track $folda -18.9 15.65
-    track $foldb -18.9 15.65
+    track $folda -11.9 10.1
+    track $foldb -11.9 10.1
+    track $dega  -10.1 14.5
+    track $degb  -10.1 15.3
 }
-area metal1 -18.6 27.96 18.6 29.24
-via1 -17.3 28.3
-jump -17.3 28.3 -17.3 28.9
+area metal1 -11.6 27.96 11.6 29.24
+area metal1 -17.6 28.4 -11.6 28.8
+via1 -17.3 28.6
+jump -17.3 28.6 -17.3 29.2
+
+# ---------------------------------------------------------------- degeneration resistors
+# One column beside the input pair: a dummy, xrsa, xrsb, xrb1, xrb2 and a
+# dummy. The vss ends meet on a metal1 bus that runs down to the ring, and
+# each dummy is shorted by a metal1 strip beside it.
+set resistor_x {15.6 16.8 18.0 19.2 20.4 21.6}
+foreach instance {rd1 xrsa xrsb xrb1 xrb2 rd2} x $resistor_x {
+    getcell ota1_res 0 child 0 0 parent ${x}um 42.1um
+    identify $instance
+}
+area metal1 15.0 34.385 23.315 34.615
+area metal1 23.085 33.1 23.315 34.615
+foreach x {15.6 16.8 18.0 20.4 21.6} {
+    area metal1 [expr {$x - 0.125}] 34.5 [expr {$x + 0.125}] 35.2
+}
+foreach {x side} {15.6 -1 21.6 1} {
+    set edge [expr {$x + $side * 0.6}]
+    area metal1 [expr {$edge - 0.115}] 34.5 [expr {$edge + 0.115}] 48.6
+    area metal1 $x 48.4 $edge 48.6
+}
+area metal1 19.2 48.3 20.4 48.7
+via1 16.8 48.0
+via1 18.0 48.7
+jump 16.8 48.0 14.3 48.0
+jump 18.0 48.7 15.1 48.7
+via1 19.2 36.3
+jump 19.2 36.3 19.2 35.6
 
 # ---------------------------------------------------------------- input pair
 # The two drain straps swap places between the rows to balance their coupling
@@ -392,7 +430,7 @@ foreach y {36.0 47.7} {
 ring p -23.2 14.5 23.2 33.1
 ring n -23.9  0.6 23.9 13.6
 ring n -10.2 34.0 10.2 49.7
-foreach y {15.9 25.6 31.7} {
+foreach y {15.9} {
     via1 -23.2 $y
     via1  23.2 $y
     via2 -24.2 $y
@@ -406,7 +444,7 @@ foreach y {1.9 9.4} {
 # ---------------------------------------------------------------- metal3 routes
 line -19.0   4.6  50.9
 line -17.3   2.9  23.9
-line -17.3  23.9  28.9
+line -17.3  23.9  29.2
 line -11.0   2.9  36.0
 line -7.95   8.2  13.0
 line  7.95   8.2  15.2
@@ -415,12 +453,17 @@ line 12.345  3.5  23.2
 line 17.0    4.6  12.3
 line 13.4    6.8  36.0
 line -0.8   19.3  26.3
-line -0.8   26.3  32.4
-line -0.8   32.4  38.1
+line -0.8   26.3  30.9
+line -0.8   30.9  38.1
 line -0.8   38.1  44.4
-line  0.8   19.3  24.9
-line  0.8   24.9  31.0
-line  0.8   31.0  39.3
+line  0.8   19.3  24.5
+line  0.8   24.5  32.7
+line  0.8   32.7  39.3
+line 14.3   25.7  31.5
+line 14.3   31.5  48.0
+line 15.1   25.1  32.1
+line 15.1   32.1  48.7
+line 19.2   17.3  35.6
 line  0.8   39.3  45.6
 line -3.2   42.2  50.9
 line  3.2   41.5  50.9
@@ -452,9 +495,13 @@ foreach {name x y} {
     nbn   -10.0 23.9
     ncn    -5.0 23.2
     ncp    14.0 12.3
+    dega   -5.0 25.7
+    degb   -5.0 25.1
+    degn   10.0 17.3
 } {
     label_net $name metal2 $x $y
 }
+label_net degm metal1 19.8 48.5
 
 finish ota1
 quit -noprompt
