@@ -60,7 +60,7 @@ xbr0nand  p1d qb        0 0 vdd vdd  br0b  sky130_fd_sc_hd__nand2_1
 xbr0inv   br0b          0 0 vdd vdd  br0   sky130_fd_sc_hd__inv_1
 
 * ---------------------------------------------------------------- first integrator and its load
-xint1     vin vcm vrefp vrefn out1
+xint1     vin vcm vrefp vrefn out1 vcm
 +         p1 p1b p1d p1db p2 p2b p2d p2db
 +         ar1 ar1b ar0 ar0b br1 br1b br0 br0b
 +         rst ibias1 vdd 0  integrator1

@@ -32,7 +32,7 @@ xbias     ibias1 ibias2 vdd 0  bias
 xphases   clk q qb ready
 +         p1 p1b p1d p1db p2 p2b p2d p2db clkc
 +         ar1 ar1b ar0 ar0b br1 br1b br0 br0b vdd 0  phase_generator
-xint1     vin vcm vrefp vrefn out1
+xint1     vin vcm vrefp vrefn out1 vcm
 +         p1 p1b p1d p1db p2 p2b p2d p2db
 +         ar1 ar1b ar0 ar0b br1 br1b br0 br0b
 +         rst ibias1 vdd 0  integrator1

@@ -47,7 +47,7 @@ xbias     ibias1 ibias2 vdd 0  bias
 xsampler  vin vcm vrefp vrefn vg
 +         p1 p1b p1d p1db p2 p2b p2d p2db
 +         ar1 ar1b ar0 ar0b br1 br1b br0 br0b vdd 0  p2d_sampler
-xfeedback vg out1 vcm p1 p1b p2 p2b rst vdd 0 plate1 plate2  integrator1_feedback
+xfeedback vg out1 vcm vcm p1 p1b p2 p2b p2d p2db rst vdd 0 plate1 plate2  integrator1_feedback
 xota      vcm vg out1 ibias1 vdd 0  ota1
 
 * DC path around Ci1, open above a fraction of a hertz and noiseless

@@ -25,6 +25,12 @@ BIT_MARGIN_S = 100e-9          # bit read before phase 1 begins
 PACKET_TOLERANCE = 0.1         # of two reference packets, 2 a Vref
 WRONG_PACKET_V = 10e-3         # a transfer this far off the fit is wrong
 
+# resonator bench: out2 - vcm of each run, and the ends of phase 1 read
+RESONATOR_LEVELS = {"p01": 0.1, "m01": -0.1, "p02": 0.2, "m02": -0.2}
+RESONATOR_LEVEL_TOLERANCE_V = 1e-3
+RESONATOR_LEAST_V = 10e-3
+RESONATOR_ENDS = 5             # before the first delivery and after four
+
 
 class MeasureError(Exception):
     pass
@@ -220,6 +226,33 @@ def pole_error_pct(difference):
     periods = np.arange(difference.size)
     slope = np.polyfit(periods, np.log(np.abs(difference)), 1)[0]
     return (math.exp(slope) - 1) * 100
+
+
+def resonator_g(reference, driven, out2_minus_vcm):
+    """Resonator coefficient g from out1 at the ends of phase 1 after reset,
+    in a run with out2 at vcm and one with out2 held at vcm + out2_minus_vcm.
+
+    Each phase 1 moves y1 by -g (out2 - vcm), so out1 = vcm - y1 moves by
+    +g (out2 - vcm) a period against the reference. Ci1's pole p = 1 + e
+    scales the earlier steps as well, so the difference after k periods is
+
+        d[k] = d[0] p^k + g (out2 - vcm) (k + e k (k - 1) / 2 + ...)
+
+    and the first step, the linear and the quadratic term of a fit together,
+    holds no e."""
+    reference = np.asarray(reference, dtype=float)
+    driven = np.asarray(driven, dtype=float)
+    if reference.shape != driven.shape or reference.ndim != 1:
+        raise MeasureError("the two runs hold different numbers of periods")
+    if reference.size < 4:
+        raise MeasureError("too few periods for g")
+    if not (np.all(np.isfinite(reference)) and np.all(np.isfinite(driven))):
+        raise MeasureError("out1 is not finite")
+    if not abs(out2_minus_vcm) >= RESONATOR_LEAST_V:
+        raise MeasureError(f"out2 - vcm = {out2_minus_vcm * 1e3:.3f} mV is too small for g")
+    periods = np.arange(reference.size)
+    quadratic, linear, _ = np.polyfit(periods, driven - reference, 2)
+    return (linear + quadratic) / out2_minus_vcm
 
 
 def check_packets(measured, packets, what):
@@ -420,6 +453,35 @@ def run_pole(folder):
     print(f"pole_error_pct = {abs(error):.6f}")
 
 
+def out2_level(waves):
+    """out2 - vcm applied by the bench's sources."""
+    return float(np.mean(column(waves, "v(out2_source)") - column(waves, "v(vcm_source)")))
+
+
+def run_resonator(folder):
+    def phase1_out1(name, level):
+        waves = read_waves(os.path.join(folder, f"resonator_{name}.txt"))
+        applied = out2_level(waves)
+        if abs(applied - level) > RESONATOR_LEVEL_TOLERANCE_V:
+            raise MeasureError(f"resonator_{name}: out2 - vcm = {applied * 1e3:.3f} mV, "
+                               f"{level * 1e3:.0f} mV expected")
+        out1 = phase1_ends_after_reset(waves, RESONATOR_ENDS)
+        # bits 1, 0, 1, ... from the release: out1 steps up and down by 2 a Vref
+        for index in range(RESONATOR_ENDS - 1):
+            check_packets(out1[index + 1] - out1[index], 2 if index % 2 == 0 else -2,
+                          f"resonator_{name} period {index + 1}")
+        return out1, applied
+
+    reference, _ = phase1_out1("0", 0.0)
+    values = []
+    for name, level in RESONATOR_LEVELS.items():
+        driven, applied = phase1_out1(name, level)
+        values.append(resonator_g(reference, driven, applied))
+        print(f"g_{name} = {values[-1]:.6e}")
+    print(f"g_min = {min(values):.6e}")
+    print(f"g_max = {max(values):.6e}")
+
+
 SINE_POINTS = 4096
 SINE_BIN = 7
 SINE_SETTLE = 64              # periods of benches/modulator_sine.sp before its record
@@ -448,7 +510,8 @@ def run_sine(folder):
         print(f"{node}_max = {float(values.max()):.6f}")
 
 
-COMMANDS = {"density": run_density, "sine": run_sine, "settling": run_settling, "offset": run_offset, "pole": run_pole}
+COMMANDS = {"density": run_density, "sine": run_sine, "settling": run_settling, "offset": run_offset, "pole": run_pole,
+            "resonator": run_resonator}
 
 
 def main(argv):

@@ -4,8 +4,8 @@ mismatch_draws -- values drawn for CsA, CsB units and input-pair fingers
 * ============================================================================
 * Run with mismatch samples outside CI to see that every MIM unit and every
 * input-pair finger of the extracted integrator1 draws its own value. The
-* instance names are those of the current extraction (x51, x56, x86, x192
-* are CsA units, x8 and x60 CsB units, x9 and x19 inp fingers, x25 and x53
+* instance names are those of the current extraction (x65, x70, x104, x205
+* are CsA units, x5 and x76 CsB units, x42 and x56 inp fingers, x12 and x23
 * inn fingers); a stale name makes ngspice fail the run.
 
 vdd vdd 0 {vdd}
@@ -32,20 +32,20 @@ vbr1b br1b 0 {vdd}
 vbr0 br0 0 0
 vbr0b br0b 0 {vdd}
 vrst rst 0 {vdd}
-xint1 vin vcm vrefp vrefn out1 p1 p1b p1d p1db p2 p2b p2d p2db ar1 ar1b ar0 ar0b br1 br1b br0 br0b rst ibias1 vdd 0 integrator1
+xint1 vin vcm vrefp vrefn out1 vcm p1 p1b p1d p1db p2 p2b p2d p2db ar1 ar1b ar0 ar0b br1 br1b br0 br0b rst ibias1 vdd 0 integrator1
 .control
 set num_threads=1
 op
-let csa1 = @c.xint1.x51.c1[capacitance]*1e15
-let csa2 = @c.xint1.x56.c1[capacitance]*1e15
-let csa3 = @c.xint1.x86.c1[capacitance]*1e15
-let csa4 = @c.xint1.x192.c1[capacitance]*1e15
-let csb1 = @c.xint1.x8.c1[capacitance]*1e15
-let csb2 = @c.xint1.x60.c1[capacitance]*1e15
-let vth_p1 = @m.xint1.x9.msky130_fd_pr__pfet_01v8_lvt[vth]*1e3
-let vth_p2 = @m.xint1.x19.msky130_fd_pr__pfet_01v8_lvt[vth]*1e3
-let vth_n1 = @m.xint1.x25.msky130_fd_pr__pfet_01v8_lvt[vth]*1e3
-let vth_n2 = @m.xint1.x53.msky130_fd_pr__pfet_01v8_lvt[vth]*1e3
+let csa1 = @c.xint1.x65.c1[capacitance]*1e15
+let csa2 = @c.xint1.x70.c1[capacitance]*1e15
+let csa3 = @c.xint1.x104.c1[capacitance]*1e15
+let csa4 = @c.xint1.x205.c1[capacitance]*1e15
+let csb1 = @c.xint1.x5.c1[capacitance]*1e15
+let csb2 = @c.xint1.x76.c1[capacitance]*1e15
+let vth_p1 = @m.xint1.x42.msky130_fd_pr__pfet_01v8_lvt[vth]*1e3
+let vth_p2 = @m.xint1.x56.msky130_fd_pr__pfet_01v8_lvt[vth]*1e3
+let vth_n1 = @m.xint1.x12.msky130_fd_pr__pfet_01v8_lvt[vth]*1e3
+let vth_n2 = @m.xint1.x23.msky130_fd_pr__pfet_01v8_lvt[vth]*1e3
 echo "csa1_ff = $&csa1"
 echo "csa2_ff = $&csa2"
 echo "csa3_ff = $&csa3"

@@ -5,7 +5,7 @@
 * plate1 and plate2, Ci1's plates, are brought out for the noise bench and
 * left open in integrator1.
 
-.subckt integrator1_feedback vg out1 vcm p1 p1b p2 p2b rst vdd vss plate1 plate2
+.subckt integrator1_feedback vg out1 vcm out2 p1 p1b p2 p2b p2d p2db rst vdd vss plate1 plate2
 
 * ---------------------------------------------------------------- Ci1, 28 x 0.5 pF
 * Half of the units face each way, so both plates carry the same bottom-plate
@@ -78,6 +78,35 @@ xnc2n    cc2_bot  p1    vcm      vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15
 xpc2n    cc2_bot  p1b   vcm      vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58
 xnc2g    cc2_top  p1    vg       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.5  l=0.15  ad=0.145  as=0.145  pd=1.58  ps=1.58
 xpc2g    cc2_top  p1b   vg       vdd  sky130_fd_pr__pfet_01v8_lvt  w=1    l=0.35  ad=0.29   as=0.29   pd=2.58  ps=2.58
+
+* ---------------------------------------------------------------- resonator Cg, 1.47 x 1.47 um
+* g = Cg/Ci1 = 3.9e-4 at tt, with the 0.55 fF that the drawn plates add
+* between them. A square has the least edge for its area, which matters
+* because the kit's edge term runs from 0.03 to 0.35 fF/um between the cap
+* corners while Ci1 moves with its area alone: g is 3.6e-4 at ff and 4.3e-4
+* at ss.
+xcg      cg_top   cg_bot   sky130_fd_pr__cap_mim_m3_1  w=1.47  l=1.47
+
+* Cg samples out2 against vcm in phase 2 and is turned round onto vg in
+* phase 1, returning -Cg (out2 - vcm). cg_top leaves vcm on p2, before
+* cg_bot leaves out2 on p2d, so the charge kept does not depend on out2.
+* Minimum LVT devices are enough for the 6 fF of Cg.
+xngn     cg_top   p2    vcm      vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xpgn     cg_top   p2b   vcm      vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xngo     cg_bot   p2d   out2     vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xpgo     cg_bot   p2db  out2     vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xngm     cg_bot   p1    vcm      vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xpgm     cg_bot   p1b   vcm      vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xngg     cg_top   p1    vg       vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xpgg     cg_top   p1b   vg       vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+* Dummy on cg_top, clocked against the vg switch. Without it Cg put 0.21 fC
+* a period into vg at ss and -0.29 fC at ff (0.05 and 0.07 mV of offset),
+* with it at most 0.08 fC. A half-size dummy is below the kit's minimum
+* width. Dummies at the vcm switch or on the vg side doubled or reversed the
+* error.
+xndg     cg_top   p1b   cg_top   vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xpdg     cg_top   p1    cg_top   vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * ---------------------------------------------------------------- reset
 * rst shorts Ci1, so ota1 settles as a follower at vcm plus its offset.

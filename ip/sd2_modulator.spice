@@ -9,7 +9,7 @@ xbias     ibias1 ibias2 vdd vss  bias
 xphases   clk bit qb ready
 +         p1 p1b p1d p1db p2 p2b p2d p2db clkc
 +         ar1 ar1b ar0 ar0b br1 br1b br0 br0b vdd vss  phase_generator
-xint1     vin vcm vrefp vrefn out1
+xint1     vin vcm vrefp vrefn out1 out2
 +         p1 p1b p1d p1db p2 p2b p2d p2db
 +         ar1 ar1b ar0 ar0b br1 br1b br0 br0b
 +         rst ibias1 vdd vss  integrator1
@@ -19,7 +19,7 @@ xint2     out1 vcm vrefp vrefn out2
 xcomp     out2 vcm clkc bit qb ready vdd vss  comparator
 
 * ---------------------------------------------------------------- wire estimates, 2 fF + 0.2 fF/um
-* phases and selects run about 150 um, bias lines and out1 about 200 um
+* phases and selects run about 150 um, bias lines, out1 and out2 about 200 um
 cest_p1     p1      vss  32f
 cest_p1b    p1b     vss  32f
 cest_p1d    p1d     vss  32f
@@ -43,6 +43,6 @@ cest_ready  ready   vss  12f
 cest_ib1    ibias1  vss  42f
 cest_ib2    ibias2  vss  42f
 cest_out1   out1    vss  42f
-cest_out2   out2    vss  12f
+cest_out2   out2    vss  42f
 
 .ends sd2_modulator

@@ -81,9 +81,11 @@ proc dummy_unit {column row last_column last_row} {
 # ---------------------------------------------------------------- port channel
 # One metal3 track per net runs below the switches. Every switch pin drops
 # to its track in metal2 and every port stub rises to it, on the bottom edge.
-# Stubs are at least 2.5 um apart and clear of every switch pin.
+# Stubs are at least 2.5 um apart and clear of every switch pin. A stub sits
+# under the mean of its net's pins in anchors where the caller sets that
+# list, so that switches added later leave the other stubs in place.
 proc port_channel {ports tracks} {
-    global pins y width vss_rail_y wanted number
+    global pins y width vss_rail_y wanted number anchors
     set k 0
     foreach net $tracks {
         set track_y($net) [expr {$y - 2.5 - $k}]
@@ -92,7 +94,12 @@ proc port_channel {ports tracks} {
 
     foreach net $tracks {
         set xs {}
-        foreach pin $pins { if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 1] } }
+        if {[info exists anchors]} {
+            foreach pin $anchors { if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 1] } }
+        }
+        if {[llength $xs] == 0} {
+            foreach pin $pins { if {[lindex $pin 0] eq $net} { lappend xs [lindex $pin 1] } }
+        }
         set wanted($net) [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
     }
 

@@ -54,10 +54,11 @@ set ota_net {inp vcm inn vg out out1 ibias ibias1 vdd vdd vss vss}
 
 # Tracks from the top of the channel down. ota1's nets come last, next to
 # ota1, so its stubs stay short. ibias1 runs between the supplies, because
-# beside out1 it took 12 fF of every reversal step into the bias line.
+# beside out1 it took 12 fF of every reversal step into the bias line. out2
+# has vcm between it and vg.
 set tracks {p1 p1b p2 p2b p1d p1db p2d p2db ar1 ar1b ar0 ar0b br1 br1b br0 br0b
-            rst vin vrefp vrefn vcm vg out1 vss ibias1 vdd}
-set external {vin vcm vrefp vrefn out1 p1 p1b p1d p1db p2 p2b p2d p2db
+            rst vin vrefp vrefn out2 vcm vg out1 vss ibias1 vdd}
+set external {vin vcm vrefp vrefn out1 out2 p1 p1b p1d p1db p2 p2b p2d p2db
               ar1 ar1b ar0 ar0b br1 br1b br0 br0b rst ibias1 vdd vss}
 set pitch    1.2
 set wide     2.0

@@ -331,6 +331,130 @@ def test_pole_fails_when_the_presets_do_not_move_y1(tmp_path):
         measure.run_pole(str(tmp_path))
 
 
+# ---------------------------------------------------------------- resonator
+def resonator_trajectories(g, level, pole=1.0, ends=measure.RESONATOR_ENDS):
+    """out1 at the ends of phase 1 without and with out2 at vcm + level:
+    alternating packets of 2 a Vref, and g level a period on top, each
+    earlier step scaled by the pole."""
+    packets = np.array([2 * (1 / 7) * 0.4 * (index % 2) for index in range(ends)])
+    periods = np.arange(ends)
+    shift = g * level * np.array([sum(pole ** j for j in range(k)) for k in periods])
+    return 0.9 + packets, 0.9 + packets + shift
+
+
+def test_resonator_g_of_both_signs_and_levels():
+    for level in (0.1, -0.1, 0.2, -0.2):
+        reference, driven = resonator_trajectories(4e-4, level)
+        assert measure.resonator_g(reference, driven, level) == pytest.approx(4e-4, rel=1e-6)
+    # the wrong plate order moves out1 the other way
+    reference, driven = resonator_trajectories(-4e-4, 0.1)
+    assert measure.resonator_g(reference, driven, 0.1) == pytest.approx(-4e-4, rel=1e-6)
+
+
+def test_resonator_g_leaves_the_pole_out():
+    for pole in (1.003, 0.997):
+        reference, driven = resonator_trajectories(4e-4, -0.2, pole)
+        assert measure.resonator_g(reference, driven, -0.2) == pytest.approx(4e-4, rel=2e-5)
+
+
+def test_resonator_g_keeps_a_factor_of_two():
+    reference, driven = resonator_trajectories(8e-4, 0.1)
+    assert measure.resonator_g(reference, driven, 0.1) == pytest.approx(8e-4, rel=1e-6)
+    assert measure.resonator_g(reference, driven, 0.2) == pytest.approx(4e-4, rel=1e-6)
+
+
+def test_resonator_g_refuses_bad_input():
+    reference, driven = resonator_trajectories(4e-4, 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.resonator_g(reference, driven[:-1], 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.resonator_g(reference[:3], driven[:3], 0.1)
+    with pytest.raises(measure.MeasureError):
+        measure.resonator_g(reference, driven, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.resonator_g(reference, np.where(driven > 0, np.nan, driven), 0.1)
+
+
+def resonator_waves(tmp_path, g, levels=None, integrate=True):
+    """The five runs of the resonator bench: reset to 1.25 periods, out1
+    constant through each phase 1 at the trajectory's value."""
+    levels = levels or dict(measure.RESONATOR_LEVELS, **{"0": 0.0})
+    time, clock, reset = clock_and_reset(7, release_period=1.25)
+    period = np.floor(time / PERIOD).astype(int)
+    in_phase1 = np.mod(time, PERIOD) < PERIOD / 2
+    for name, level in levels.items():
+        reference, driven = resonator_trajectories(g, level)
+        values = driven if integrate else np.full_like(driven, 0.9)
+        index = np.clip(period - 1, 0, values.size - 1)
+        out1 = np.where(in_phase1 & (period >= 1), values[index], 0.9)
+        write_waves(tmp_path / f"resonator_{name}.txt",
+                    {"time": time, "v(out1)": out1, "v(clk)": clock, "v(rst)": reset,
+                     "v(vdd)": np.full_like(time, VDD), "v(out2_source)": np.full_like(time, 0.9 + level),
+                     "v(vcm_source)": np.full_like(time, 0.9)})
+
+
+def test_resonator_command_reads_every_level(tmp_path, capsys):
+    resonator_waves(tmp_path, 4e-4)
+    measure.run_resonator(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    for name in ("p01", "m01", "p02", "m02", "min", "max"):
+        assert float(printed[f"g_{name}"]) == pytest.approx(4e-4, rel=1e-5)
+
+
+def test_resonator_command_picks_the_smallest_and_largest(tmp_path, capsys):
+    resonator_waves(tmp_path, 4e-4)
+    # p02 and m01 in turn get the larger g
+    for name, other in (("p02", "m01"), ("m01", "p02")):
+        level = measure.RESONATOR_LEVELS[name]
+        resonator_waves(tmp_path, 4e-4)
+        resonator_waves(tmp_path, 5e-4, {name: level, "0": 0.0})
+        measure.run_resonator(str(tmp_path))
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+        assert float(printed[f"g_{name}"]) == pytest.approx(5e-4, rel=1e-5)
+        assert float(printed[f"g_{other}"]) == pytest.approx(4e-4, rel=1e-5)
+        assert float(printed["g_max"]) == pytest.approx(5e-4, rel=1e-5)
+        assert float(printed["g_min"]) == pytest.approx(4e-4, rel=1e-5)
+
+
+def test_resonator_command_reads_the_wrong_sign(tmp_path, capsys):
+    resonator_waves(tmp_path, -4e-4)
+    measure.run_resonator(str(tmp_path))
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["g_max"]) == pytest.approx(-4e-4, rel=1e-5)
+
+
+def test_resonator_command_refuses_a_level_slip(tmp_path):
+    # the run named p01 holds out2 at -0.1 V, then at +0.2 V
+    for level in (-0.1, 0.2):
+        resonator_waves(tmp_path, 4e-4)
+        resonator_waves(tmp_path, 4e-4, {"p01": level})
+        with pytest.raises(measure.MeasureError):
+            measure.run_resonator(str(tmp_path))
+
+
+def test_resonator_command_refuses_a_run_that_does_not_integrate(tmp_path):
+    resonator_waves(tmp_path, 4e-4, integrate=False)
+    with pytest.raises(measure.MeasureError):
+        measure.run_resonator(str(tmp_path))
+
+
+def test_resonator_command_refuses_missing_and_garbled_runs(tmp_path, monkeypatch):
+    resonator_waves(tmp_path, 4e-4)
+    (tmp_path / "resonator_m02.txt").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.run_resonator(str(tmp_path))
+    resonator_waves(tmp_path, 4e-4)
+    path = tmp_path / "resonator_p01.txt"
+    lines = path.read_text().splitlines()
+    fields = lines[100].split()
+    fields[1] = "0.9x"
+    path.write_text("\n".join(lines[:100] + [" ".join(fields)] + lines[101:]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.run_resonator(str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.main(["measure.py", "resonator"]) == 1
+
+
 # ---------------------------------------------------------------- bad input
 def test_missing_file_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
