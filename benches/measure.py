@@ -458,7 +458,8 @@ def out2_level(waves):
     return float(np.mean(column(waves, "v(out2_source)") - column(waves, "v(vcm_source)")))
 
 
-def run_resonator(folder):
+def resonator_values(folder, levels):
+    """g at each of the levels, by name, from the bench's waveform files."""
     def phase1_out1(name, level):
         waves = read_waves(os.path.join(folder, f"resonator_{name}.txt"))
         applied = out2_level(waves)
@@ -473,13 +474,19 @@ def run_resonator(folder):
         return out1, applied
 
     reference, _ = phase1_out1("0", 0.0)
-    values = []
-    for name, level in RESONATOR_LEVELS.items():
+    values = {}
+    for name, level in levels.items():
         driven, applied = phase1_out1(name, level)
-        values.append(resonator_g(reference, driven, applied))
-        print(f"g_{name} = {values[-1]:.6e}")
-    print(f"g_min = {min(values):.6e}")
-    print(f"g_max = {max(values):.6e}")
+        values[name] = resonator_g(reference, driven, applied)
+    return values
+
+
+def run_resonator(folder):
+    values = resonator_values(folder, RESONATOR_LEVELS)
+    for name, value in values.items():
+        print(f"g_{name} = {value:.6e}")
+    print(f"g_min = {min(values.values()):.6e}")
+    print(f"g_max = {max(values.values()):.6e}")
 
 
 SINE_POINTS = 4096

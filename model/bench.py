@@ -101,20 +101,30 @@ def run_model(binary, bits_path, arguments):
 
 
 # ---------------------------------------------------------------- sine
+# A single noise draw scatters the SNDR by about +/-0.8 dB, so the figures
+# come from the mean power spectrum of these four draws.
+SINE_SEEDS = (1, 2, 3, 4)
+
+
 def run_sine(folder):
     parameters_path, _ = characterise(folder)
-    binary = compile_model(folder, parameters_path)
-    bits_path = os.path.join(folder, "sine_bits.txt")
-    peaks = run_model(binary, bits_path, [f"+settle={SETTLE_PERIODS}", f"+points={POINTS}",
-                                          f"+amplitude={AMPLITUDE_V}", f"+bin={SIGNAL_BIN}"])
-    figures = spectrum.spectral_figures(spectrum.read_bits(bits_path, POINTS), FS_HZ, SIGNAL_BIN, BAND_HZ)
+    edge = spectrum.band_edge(POINTS, FS_HZ, BAND_HZ)
+    stimulus = [f"+settle={SETTLE_PERIODS}", f"+points={POINTS}", f"+amplitude={AMPLITUDE_V}", f"+bin={SIGNAL_BIN}"]
+    powers, peaks = [], []
+    for noise_seed in SINE_SEEDS:
+        binary = compile_model(folder, parameters_path, noise_seed, f"model_{noise_seed}.vvp")
+        bits_path = os.path.join(folder, f"sine_bits_{noise_seed}.txt")
+        peaks.append(run_model(binary, bits_path, stimulus))
+        powers.append(spectrum.power_spectrum(spectrum.bipolar(spectrum.read_bits(bits_path, POINTS))))
+    figures = spectrum.power_figures(np.mean(powers, axis=0), edge, SIGNAL_BIN)
     for name in ("signal_dbfs", "sndr_db", "snr_db", "thd_db") + tuple(f"hd{h}_dbc" for h in range(2, 7)):
         if figures.get(name) is None:
             raise BenchError(f"no {name} from the spectrum")
         print(f"{name} = {figures[name]:.3f}")
-    print(f"y1_peak = {max(peaks['y1_peak_high'], -peaks['y1_peak_low']):.4f}")
-    print(f"y2_peak = {max(peaks['y2_peak_high'], -peaks['y2_peak_low']):.4f}")
-    print(f"acd = {peaks['acd']:.4f}")
+    print(f"draws = {len(SINE_SEEDS)}")
+    print(f"y1_peak = {max(max(one['y1_peak_high'], -one['y1_peak_low']) for one in peaks):.4f}")
+    print(f"y2_peak = {max(max(one['y2_peak_high'], -one['y2_peak_low']) for one in peaks):.4f}")
+    print(f"acd = {peaks[0]['acd']:.4f}")
 
 
 # ---------------------------------------------------------------- transistor record

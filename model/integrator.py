@@ -6,7 +6,8 @@
 Each deck is written into the run folder with the corner's header and the
 cells' netlist included, and run by ngspice in batch. The parameters are
 those of sd2_model.sv: the packet of each half against vin, the signed pole,
-the settling residue against the out1 jump and the noise of one packet.
+the settling residue against the out1 jump, the noise of one packet and the
+resonator coefficient g.
 """
 
 import math
@@ -271,6 +272,7 @@ def settling_residue(fast, slow):
 # terms by a few microvolts, enough to shift the model's HD2 by 1.3 dB. The
 # pole, a slope over many periods, runs at 1e-3 with KLU, which moves it by
 # at most 2.2e-5 per period from 1e-4.
+RESONATOR_LEVELS = {"p02": 0.2, "m02": -0.2}
 PACKET_OPTIONS = ".options reltol=1e-5"
 POLE_OPTIONS = ".options reltol=1e-3 klu"
 
@@ -282,13 +284,14 @@ def schedule_deck(folder, name, schedule, options):
 
 
 def characterise_integrator(folder):
-    """The first integrator's parameters; the four decks run side by side."""
+    """The first integrator's parameters; the five decks run side by side."""
     packets, poles = Schedule(poles=False), Schedule(packets=False)
     decks = [
         schedule_deck(folder, "integrator1_packets", packets, PACKET_OPTIONS),
         schedule_deck(folder, "integrator1_pole", poles, POLE_OPTIONS),
         write_deck("model/decks/integrator1_settling.sp", folder, "integrator1_settling.sp"),
         write_deck("benches/integrator1_noise.sp", folder, "integrator1_noise.sp"),
+        write_deck("model/decks/integrator1_resonator.sp", folder, "integrator1_resonator.sp"),
     ]
     logs = run_decks(decks)
 
@@ -303,6 +306,9 @@ def characterise_integrator(folder):
     parameters["settle_linear"], parameters["settle_cubic"] = settling_residue(fast, slow)
 
     parameters["packet_noise_uv"] = figure(logs[3], "packet_noise_uv")
+
+    values = measure.resonator_values(folder, RESONATOR_LEVELS)
+    parameters["resonator_g"] = float(np.mean(list(values.values())))
     return parameters
 
 

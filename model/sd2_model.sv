@@ -25,6 +25,7 @@ module sd2_model #(
     real step_terms[0:1][0:1][0:3];
 
     real pole_error       = 0.0;     // loss of y1 per period
+    real resonator_g      = 0.0;     // y1 falls by g y2 with each phase-1 transfer
     real settle_linear    = 0.0;     // y1 error at a transfer's end per V of jump
     real settle_cubic     = 0.0;     // its growth with the jump, 1/V^3
     real packet_noise_uv  = 0.0;     // input-referred, rms per packet
@@ -55,6 +56,7 @@ module sd2_model #(
         known = 1;
         if (name == "vref") vref = value;
         else if (name == "pole_error") pole_error = value;
+        else if (name == "resonator_g") resonator_g = value;
         else if (name == "settle_linear") settle_linear = value;
         else if (name == "settle_cubic") settle_cubic = value;
         else if (name == "packet_noise_uv") packet_noise_uv = value;
@@ -83,8 +85,8 @@ module sd2_model #(
         end
     endtask
 
-    // Every name that the file must hold: 14 scalars, 16 step terms, 34 gains.
-    localparam int PARAMETER_COUNT = 14 + 16 + 2 * LEVELS;
+    // Every name that the file must hold: 15 scalars, 16 step terms, 34 gains.
+    localparam int PARAMETER_COUNT = 15 + 16 + 2 * LEVELS;
 
     initial begin
         int    fd, count, status;
@@ -178,7 +180,8 @@ module sd2_model #(
     endfunction
 
     // ------------------------------------------------------------ loop
-    // Phase 1: B's packet with the previous bit, the second integrator takes
+    // Phase 1: B's packet with the previous bit and the resonator's charge
+    // from y2 as it was held through phase 2, then the second integrator takes
     // y1 after A's packet and the previous bit, A samples vin.
     always @(posedge clk or posedge rst) begin
         real level;
@@ -192,7 +195,8 @@ module sd2_model #(
         end else begin
             xb = vin;
             y1 = y1 * (1.0 - pole_error);
-            y1 = transfer(y1, step(HALF_B, bit_previous, xb), step_terms[HALF_B][1][1], -1.0);
+            y1 = transfer(y1, step(HALF_B, bit_previous, xb) - resonator_g * y2,
+                          step_terms[HALF_B][1][1], -1.0);
 
             y2 = y2 + c_coeff * y1_sampled
                  - d_coeff * vref * (bit_previous ? 1.0 : -1.0);

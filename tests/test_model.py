@@ -213,3 +213,38 @@ def test_agreement_refuses_no_runs_and_a_run_without_waveforms(tmp_path):
     deck = tmp_path / "modulator_dc.sp"
     with pytest.raises(measure.MeasureError, match="no waveform file"):
         bench.transistor_row(str(deck), "power_uw = 24.7\n", 0.5)
+
+
+# ---------------------------------------------------------------- resonator
+def ideal_parameters(resonator_g):
+    values = {"vref": 0.4, "pole_error": 0.0, "resonator_g": resonator_g, "settle_linear": 0.0,
+              "settle_cubic": 0.0, "packet_noise_uv": 0.0, "c_coeff": 0.5, "d_coeff": 2 / 7,
+              "comparator_offset_mv": 0.0, "ota1_load_ratio": 2.4 / 14, "ota2_load_ratio": 1.2 / 1.4,
+              "ota1_out_high": 0.6, "ota1_out_low": -0.6, "ota2_out_high": 0.6, "ota2_out_low": -0.6}
+    for half in "ab":
+        for bit in (0, 1):
+            for order, value in enumerate([(-VREF if bit else VREF) * A, A, 0.0, 0.0]):
+                values[f"step_{half}{bit}_c{order}"] = value
+    for ota in (1, 2):
+        for index in range(17):
+            values[f"ota{ota}_gain_db_{index:02d}"] = 200.0
+    return "".join(f"{name} {value!r}\n" for name, value in values.items())
+
+
+def test_resonator_sign_moves_the_ideal_loops_sqnr(tmp_path):
+    import bench
+    import spectrum
+    sndr = {}
+    for resonator_g in (0.0, 4e-4, -4e-4):
+        parameters = tmp_path / f"parameters_{resonator_g}.txt"
+        parameters.write_text(ideal_parameters(resonator_g))
+        result, bits = run_model(tmp_path, [f"+settle={bench.SETTLE_PERIODS}", f"+points={bench.POINTS}",
+                                            f"+amplitude={bench.AMPLITUDE_V}", f"+bin={bench.SIGNAL_BIN}"],
+                                 str(parameters))
+        assert "$finish called" in result.stdout
+        sndr[resonator_g] = spectrum.spectral_figures(np.loadtxt(bits), bench.FS_HZ, bench.SIGNAL_BIN,
+                                                      bench.BAND_HZ)["sndr_db"]
+    # the plan's loop model: 84.8 dB without, 88.0 dB with g = 4e-4, 80.0 dB with the wrong sign
+    assert sndr[0.0] == pytest.approx(84.7, abs=1.0)
+    assert sndr[4e-4] > sndr[0.0] + 2.0
+    assert sndr[-4e-4] < sndr[0.0] - 2.0
