@@ -61,7 +61,7 @@ CROSSINGS := ss_hot_low,ff_hot_low,ff_cold_high,ss_passive_low,ff_passive_high
 JOBS      ?= 4
 
 crossings: layout
-	@for bench in ota1_ac ota2_ac integrator1_settling integrator1_pole integrator1_offset \
+	@for bench in ota1_ac ota2_ac integrator1_settling integrator1_pole integrator1_offset integrator1_resonator \
 	              comparator_decision phase_timing; do \
 	    $(SIGNOFF) sim benches/crossings.toml $$bench --corner $(CROSSINGS) -j $(JOBS) \
 	        --out build/signoff/crossings.$$bench || exit 1; done
