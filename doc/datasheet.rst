@@ -40,6 +40,19 @@ every input from 0.1 mV to 0.3 V of either sign. Its offset and kickback
 may reach 10 mV, since both integrators shape them. B and integrator 2 use
 the latched bit in phase 1.
 
+A resonator capacitor Cg of about 5.5 fF returns -g y2 to the first
+integrator once a period, with g = Cg/Ci1 near 4e-4. Cg samples out2
+against vcm in phase 2, when integrator 2 holds y2, and is delivered to vg
+together with B's packet in phase 1. The feedback moves the two zeros of the
+noise transfer function from DC to about fB/sqrt(3) in the band. In the
+loop model with ideal elements it raises the SQNR of a -6 dBFS sine from
+84.6 dB to 87.7 dB, and the other sign would lower it to 80.6 dB
+(tests/test_model.py checks both directions). Cg samples with its bottom
+plate: the switch on the plate that faces vcm opens at the end of p2 and the
+one on out2 at the end of p2d, so the charge that the out2 switch releases
+never reaches the sampled plate, and g stays within 2% over out2 - vcm of
++/-0.2 V.
+
 The first integrator (ota1, p2d_sampler and integrator1_feedback) is drawn,
 and every figure of it and of the whole modulator comes from its extracted
 netlist. The other blocks are schematics with junction areas and estimated
@@ -58,6 +71,8 @@ a          CsA = CsB = 2 pF, Ci1 = 14 pF  1/7        0.5 pF
 c          Cin2 = 0.7 pF, Ci2 = 1.4 pF    1/2        0.1 pF
 d          Cd = 0.4 pF, Ci2 = 1.4 pF      2/7        0.1 pF
 Cc         2 x 103 fF                     --         one each
+g          Cg = 1.47 um square, Ci1       3.6e-4 to  one
+                                          4.3e-4
 =========  =============================  =========  ===========
 
 3 Timing
@@ -74,7 +89,10 @@ Step  Edge            Action
                       latch holds the bit.
 3     p2, p2d rise    A transfers with R(v) once ready is high. Ci1 in
                       orientation 2. Integrator 2 samples out1. B samples
-                      vin.
+                      vin. Cg samples out2 against vcm (its vcm side opens
+                      with p2, its out2 side with p2d).
+1'    p1 rises        Cg's vcm side goes to vg and its out2 side to vcm,
+                      so -g y2 joins B's packet.
 ====  ==============  =================================================
 
 The phase generator is made of 28 sky130_fd_sc_hd cells. Each delayed phase
@@ -102,11 +120,13 @@ Cell                    Contents                             Current
 ======================  ===================================  ===========
 p2d_sampler             CsA, CsB and 10 LVT transmission     --
                         gates
-integrator1_feedback    Ci1, the Cc pair, reversal and       --
+integrator1_feedback    Ci1, the Cc pair, Cg, reversal and   --
                         reset switches
-ota1                    folded cascode, pfet_01v8_lvt pair   9.2 uA
+ota1                    folded cascode, pfet_01v8_lvt pair,  13.5 uA
+                        LVT folding sinks over res_high_po
 integrator2_network     Ci2, Cin2, Cd and their switches     --
-ota2                    folded cascode, ota1 scaled by 1/4   2.6 uA
+ota2                    folded cascode, landed ota1 scaled   2.6 uA
+                        by 1/4
 comparator              StrongARM latch, SR latch, ready     0.014 uA
 bias                    beta multiplier on res_xhigh_po,     1.3 uA
                         cascoded outputs, start-up
@@ -272,8 +292,8 @@ noise_ratio            64 kHz to 10 GHz, referred to the input through
 =======
 
 The real-number model (model/sd2_model.sv) follows the circuit's order of
-events. At the rise of clk, B's packet with the previous bit is added to y1,
-integrator 2 adds c y1 - d v Vref with y1 as it was sampled at the end of
+events. At the rise of clk, B's packet with the previous bit and -g y2 from
+the resonator are added to y1, integrator 2 adds c y1 - d v Vref with y1 as it was sampled at the end of
 phase 2, and A samples vin. At the fall of clk the comparator decides the
 sign of y2 less its offset, and A's packet with the new bit is added to y1,
 which integrator 2 then samples. Each packet is a cubic in x = vin - vcm,
@@ -287,6 +307,8 @@ Effect                     Form in the model
 packet of A and of B       c0 + c1 x + c2 x^2 + c3 x^3 for each bit
 pole of the first          y1 loses pole_error of itself per period
 integrator
+resonator                  y1 loses resonator_g y2 with each phase-1
+                           transfer, y2 as held through phase 2
 OTA gain against level     y1 loses (Cs + Cvg)/Ci1 (1/A(out) - 1/A(0)) of
                            itself per transfer, y2 loses (Cin2 + Cd +
                            Cvg2)/Ci2 / A(out) per period, A from a table
@@ -310,12 +332,19 @@ simulations are listed below.
 =========================  ================================  ===============
 Parameters                 Simulation                        Netlist
 =========================  ================================  ===============
-packets, pole_error        integrator1 from short resets at  extracted
-                           five levels and both bits, then
-                           two pole trajectories of 8
-                           periods (reltol 1e-5)
-settle_linear,             integrator1_settling, real and    extracted
-settle_cubic               eight-fold period
+packets                    integrator1 from short resets at  extracted
+                           five levels and both bits
+                           (reltol 1e-5)
+pole_error                 two pole trajectories of 8        extracted
+                           periods (reltol 1e-3, KLU)
+settle_linear,             the model's copy of               extracted
+settle_cubic               integrator1_settling, real and
+                           eight-fold period, reset released
+                           in period 1
+resonator_g                the model's copy of               extracted
+                           integrator1_resonator at
+                           out2 - vcm = +/-0.2 V, the mean
+                           of the two
 packet_noise_uv            integrator1_noise (.noise, an     extracted
                            estimate)
 ota1_gain_db_00 to 16,     ota1 in its transfer-phase load,  extracted
@@ -334,8 +363,9 @@ OTA had not finished it a quarter into the phase, which put 7 mV of y1 into
 the next reading (note 'Model: packets read after an early reset release').
 
 model_sine runs the model on a -6 dBFS sine on bin 41 of 65,536 periods
-(160.156 Hz) after 1,024 periods of settling, and computes the figures with
-model/spectrum.py (Hann window, signal and harmonic windows of +/-3 bins,
+(160.156 Hz) after 1,024 periods of settling, with four fixed noise seeds
+(1 to 4, named in model/bench.py), and computes the figures from the mean of
+their power spectra with model/spectrum.py (Hann window, signal and harmonic windows of +/-3 bins,
 DC bins 0 to 3 left out, noise up to 1 kHz). modulator_agreement runs the
 transistor modulator (the modulator_dc deck) and the model at
 vin = vcm - 0.2 V, vcm and vcm + 0.2 V, each over 32 settling and 512
@@ -526,11 +556,12 @@ ota1                  49.8 x 51.3     input pair as 2 rows ABBA over BAAB with
 p2d_sampler           145.1 x 113.2   CsA and CsB in one 6 x 4 array, ABBA over BAAB
                                       with a ring of dummies; ten transmission
                                       gates below
-integrator1_feedback  189.2 x 163.9   Ci1 as 28 units in a 6 x 5 block, both
+integrator1_feedback  189.2 x 166.9   Ci1 as 28 units in a 6 x 5 block, both
                                       orientations on one centroid, the Cc pair in
                                       the two corners of the lowest row, a ring of
-                                      dummies; switches below
-integrator1           344.3 x 252.4   sampler and feedback side by side, ota1 below
+                                      dummies; switches below, Cg and its
+                                      switches beside them
+integrator1           344.3 x 256.6   sampler and feedback side by side, ota1 below
                                       the channel
 ====================  ==============  =============================================
 
@@ -594,26 +625,30 @@ compensation pair but not the extracted wiring that it cancels.
 
 The noise of the first integrator's transfer phase is estimated with
 integrator1_noise on the extracted integrator1 (signoff sim runs of
-2026-12-23), because ngspice has no periodic noise analysis. The figures
-below are referred to the input and are the noise that one transfer leaves
-on Ci1, against kT/Cs of one 2 pF sampling capacitor. The model takes them
-with kT/Cs as the noise of each packet.
+2026-12-25 on commit d0ae320), because ngspice has no periodic noise
+analysis. The figures below are referred to the input and are the noise
+that one transfer leaves on Ci1, against kT/Cs of one 2 pF sampling
+capacitor. The model takes packet_noise_uv, the two together, as the noise
+of each packet. The landed ota1 before the quieter one is given beside them
+(runs of 2026-12-23).
 
-======  ==================  =========  ===========  ==================
-Corner  transfer_noise_uv   ktc_uv     noise_ratio  packet_noise_uv
-======  ==================  =========  ===========  ==================
-tt      100.3               45.5       4.86         110.2
-ss      74.0                41.8       3.13         85.0
-ff      121.1               49.7       5.93         130.9
-======  ==================  =========  ===========  ==================
+======  ==================  =========  ===========  ===============  ===========
+Corner  transfer_noise_uv   ktc_uv     noise_ratio  packet_noise_uv  noise_ratio
+                                                                     before
+======  ==================  =========  ===========  ===============  ===========
+tt      63.7                45.5       1.96         78.3             4.86
+ss      47.0                41.8       1.26         62.9             3.13
+ff      77.9                49.7       2.45         92.4             5.93
+======  ==================  =========  ===========  ===============  ===========
 
-The architecture budgets ota1's noise at most equal to kT/C. The input pair
-and the switches alone give about that much, and ota1's folding sinks most
-of the rest. A quieter ota1 halved the ratio but left the drawn core
-slew-limited at ss, and was withdrawn (note 'ota1: sampled noise of the
-first integrator's OTA'). The model takes the figures above as the noise of
-each packet, and with them the SNDR row is met at ss (section 5), so the
-budget is not needed to meet the specification and ota1 is kept.
+The plan budgets the transfer noise at kT/Cs (noise_ratio 1), which stays
+out of reach. ota1's folding sinks are low-threshold devices over
+res_high_po degeneration, and the input pair and the devices outside the OTA
+alone give about 0.97 at tt, a share set by kT over the closed loop's load
+rather than by gm. Three recorded attempts and their rows are in the note
+'ota1: sampled noise of the first integrator's OTA'. The attempt kept meets
+every row on the extracted core and takes the analog power at tt from 24.7
+to 32.5 uW.
 
 The bias cell's res_xhigh_po shows noise only in its two head resistors
 (about 0.027 uV across Ci1 at tt). The kit models its body as a behavioural

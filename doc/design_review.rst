@@ -6,8 +6,9 @@ The plan was reviewed before design by reviewers who had only the
 specification and the plan. Findings R1 to R8 came from that review and C1 to
 C3 from a second reading of the plan. F1 to F3 came from a review of the
 first transistor modulator, read as netlists and waveforms, and T1 from a
-review of the plan's CPU budget against the first full build. T4 to T6 and
-T9 came from a review of the CI structure, which read the netlists, decks
+review of the plan's CPU budget against the first full build. T2 and T3
+came from a review of the resonator plan, and T4 to T6 and T9 from a review
+of the CI structure, which read the netlists, decks
 and run folders of the landed project. Every finding
 below held for the design as it stood. The table gives the failing case, its
 severity, the fix taken and the bench or run that covers it here.
@@ -170,6 +171,36 @@ severity, the fix taken and the bench or run that covers it here.
        started beside its characterisation (notes 'CI without shared runs'
        and 'Model characterisation: CPU cost'). The CPU table and the wall
        times are in the README.
+   * - T2
+     - The SNDR budget reached 86 dB only by leaving out the pole error and
+       distortion and by taking the transfer noise as kT/Cs, while the
+       landed ota1 read 3.13 times kT/Cs at ss. The quieter ota1 of the
+       first noise work read 1.48 on the schematic and 0.157% settling at
+       ss on the drawn core.
+     - serious (budgets)
+     - The resonator is the sure lever. ota1 was made quieter in three
+       recorded attempts; the third (LVT folding sinks over res_high_po
+       degeneration, 7.5 uA tail) reads 1.96, 1.26 and 2.45 times kT/Cs at
+       tt, ss and ff, with the settling row met at ss and 32.5 uW of analog
+       power at tt.
+     - Row sndr on the mean spectrum of four fixed noise draws of the model
+       at ss (model_sine), with sndr_stretch printed; integrator1_noise
+       inside every characterisation; the settling rows on the extracted
+       core; note 'ota1: sampled noise of the first integrator's OTA'.
+   * - T3
+     - A switch of the landed size releases about 3.5 fC per volt of out2,
+       more than Cg's own signal charge, so with both plates released on
+       one edge g would move by 6 to 16% with level and corner and leave
+       the 3e-4 to 5e-4 window.
+     - serious (ordinary operation)
+     - Cg samples with its bottom plate: the switch on the plate facing vcm
+       opens on p2 and the one on out2 on p2d. Its switches are minimum LVT
+       transmission gates with one minimum dummy on the plate that meets
+       vg. g reads within 2% over the four levels at every corner.
+     - Bench integrator1_resonator on the extracted first integrator at
+       out2 - vcm = +/-0.1 V and +/-0.2 V, rows resonator_g_min and
+       resonator_g_max at every corner, and the planted fault with Cg's
+       plates exchanged; note 'integrator1: resonator capacitor Cg'.
    * - T4
      - The budget of about 200 CPU-minutes used the cheapest measured
        rates. At the rates of the last clean-clone run the structure with
