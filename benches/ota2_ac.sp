@@ -1,142 +1,166 @@
 * ota2_ac
 * ------------------------------------------------------------------------------
-* ota2_ac.sp -- ota2 gain and phase margin, transfer phase
+* ota2_ac.sp -- ota2 gain and phase margin, transfer and hold phases
 * ------------------------------------------------------------------------------
 
 * supplies and references
-vdda      vdda   0      {vdd}
-vddg      vdd    0      {vdd}
-vcmsrc    vcmx   0      {vcm}
-rcm       vcmx   inp    100
-vrefsrc   vrefx  0      {vcm}
-rref      vrefx  ref    100
+vdda      vdda     0        {vdd}
+vddg      vdd      0        {vdd}
+vcmsrc    vcmx     0        {vcm}
+rcm       vcmx     vcm      100
+vrefpsrc  vrefpx   0        {vcm+0.4}
+rrefp     vrefpx   vrefp    100
+vrefnsrc  vrefnx   0        {vcm-0.4}
+rrefn     vrefnx   vrefn    100
+vout1     out1x    0        {vcm}
+rout1     out1x    out1     1k
 
 * bias, on its own supply so that idd_ua is the OTA alone
-vddb      vddb   0      {vdd}
+vddb      vddb     0        {vdd}
 xbias     ibias_spare ibias vddb 0  bias
+cib2      ibias    0        42f
 
-* device under test
-xdut      inp    inn    out    ibias  vdda   0      ota2
+* phase lines
+* ph1 is high in the transfer phase and ph2 in the hold phase. The control
+* block swaps them. The bit is 1, so the DAC takes vrefp in the transfer.
+vph1      ph1      0        {vdd}
+vph2      ph2      0        0
 
-* loop-gain probe
-vprobe    inn    vg     0      ac     1
+* device under test in integrator 2
+xnetwork  out1 vcm vrefp vrefn vg2 out2
++         ph1 ph2 ph1 ph2 ph2 ph1 ph2 ph1 ph1 ph2 0 vdd 0
++         cin_bot cd_bot vdd 0  integrator2_network
+xdut      vcm      inn      out2     ibias    vdda     0        ota2
+
+* integrator 2 estimates, Ci2's bottom plate on out2
+cest_cin  cin_bot  0        7f
+cest_cd   cd_bot   0        4f
+cest_vg2  vg2      0        12f
+cest_out2 out2     0        12f
+cest_ci2  out2     0        14f
+
+* top-level wire on out2
+cwire     out2     0        42f
+
+* resonator Cg and its switches, as in integrator1_feedback
+xcg       cg_top   cg_bot   sky130_fd_pr__cap_mim_m3_1  w=1.47  l=1.47
+xngn      cg_top   ph2      vcm      0    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xpgn      cg_top   ph1      vcm      vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xngo      cg_bot   ph2      out2     0    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xpgo      cg_bot   ph1      out2     vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xngm      cg_bot   ph1      vcm      0    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xpgm      cg_bot   ph2      vcm      vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xngg      cg_top   ph1      vcm      0    sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42
+xpgg      cg_top   ph2      vcm      vdd  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=0.35  ad=0.122  as=0.122  pd=1.42  ps=1.42
+
+* comparator on out2
+* At out2 = vcm the operating point finds the latch balanced, at +/- 0.3 V it
+* is decided. The margins of the three levels agree within 0.2 deg.
+xcomp     out2     vcm      ph2      q        qb       ready    vdd      0   comparator
+
+* loop-gain probe at ota2's gate, voltage and current injection
+vprobe    inn      vg2      0        ac       1
+iprobe    0        vg2      0        ac       0
 
 * DC feedback, open at AC
-vlevel    out    fb     0
-lfb       fb     vg     1e12
-
-* integrating capacitor, 1.4 pF
-xci       vg     out    sky130_fd_pr__cap_mim_m3_1 w=26.31 l=26.31
-cci       out    0      14f
-
-* input and DAC capacitors and their switch, 1.1 pF
-xcs       vg     csb    sky130_fd_pr__cap_mim_m3_1 w=23.3 l=23.3
-ccs       csb    0      11f
-xsn       csb    vdd    ref    0      sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsp       csb    0      ref    vdd    sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-cvg       vg     0      0.1p
-
-* comparator input and wire on out
-xcomp     out    0      sky130_fd_pr__cap_mim_m3_1 w=3.01 l=3.01
-cout      out    0      20f
+vlevel    out2     fb       0
+lfb       fb       vg2      1e12
 
 * output short, closed for the transconductance run only
-cshort    out    short  1e-18
-vshort    short  0      0
+cshort    out2     short    1e-18
+vshort    short    0        0
 
 .control
 set num_threads=1
+save v(out2) v(vcm) v(inn) v(vg2) v(vdd) i(vdda) vprobe#branch i(vshort)
 
-save v(out) v(inp) v(inn) v(vg) i(vdda) i(vshort)
+let gains = vector(6)
+let margins = vector(6)
+let crossovers = vector(6)
+let index = 0
+op
+set opplot = "$curplot"
+setplot const
+let supply = {$opplot}.v(vdd)
 
-* Gain is measured open loop as v(out)/(v(inp) - v(inn)) at 1 Hz. The probe
-* drives inn, and lfb closes the loop at DC only.
+foreach step 1 2
 
-* out at vcm
+  * In transfer, integrator 2 takes c y1 - d v onto vg2. In hold, ota2
+  * closes its loop through Ci2 alone, and Cg and the comparator, clocked,
+  * sample out2.
+  set phase = transfer
+  if $step = 2
+    set phase = hold
+    alter vph1 dc = 0
+    alter vph2 dc = $&supply
+  end
+
+  foreach level 0 0.3 -0.3
+    alter vlevel dc = $level
+    op
+    let vo = v(out2) - v(vcm)
+    let idd = -i(vdda)*1e6
+    echo "vout_{$phase}_{$level} = $&vo"
+    echo "idd_{$phase}_{$level} = $&idd"
+
+    * Middlebrook: Tv from the voltage source, Ti from the current source
+    alter vprobe ac = 1
+    alter iprobe ac = 0
+    ac dec 20 0.1 1e9
+    set vplot = "$curplot"
+    alter vprobe ac = 0
+    alter iprobe ac = 1
+    ac dec 20 0.1 1e9
+    let tv = -{$vplot}.v(vg2)/{$vplot}.v(inn)
+    let ti = -(vprobe#branch + 1)/vprobe#branch
+    let loop = (tv*ti - 1)/(tv + ti + 2)
+    let loopdb = db(loop)
+    let loopph = 180/pi*cph(loop)
+    let adiff = db({$vplot}.v(out2)/({$vplot}.v(vcm) - {$vplot}.v(inn)))
+    meas ac open_gain_db find adiff at=1
+    meas ac loop_fc_hz when loopdb=0 fall=1 from=1e3
+    meas ac loop_phase_deg find loopph at=loop_fc_hz
+    let pm = 180 + loop_phase_deg
+    let fcm = loop_fc_hz/1e6
+    echo "gain_{$phase}_{$level} = $&open_gain_db"
+    echo "pm_{$phase}_{$level} = $&pm"
+    echo "fc_{$phase}_{$level} = $&fcm"
+    set acplot = "$curplot"
+    setplot const
+    let gains[index] = {$acplot}.open_gain_db
+    let margins[index] = {$acplot}.pm
+    let crossovers[index] = {$acplot}.fcm
+    let index = index + 1
+  end
+end
+
+* transconductance, out2 shorted to AC ground at vcm, transfer phase
+alter vph1 dc = $&supply
+alter vph2 dc = 0
 alter vlevel dc = 0
-op
-let vo = v(out)
-let idd = -i(vdda)*1e6
-set vout_mid = "$&vo"
-set idd_ua = "$&idd"
-ac dec 20 0.1 1e9
-let adiff = db(v(out)/(v(inp) - v(inn)))
-let loop = -v(vg)/v(inn)
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-meas ac gain_mid find adiff at=1
-meas ac fc_mid when loopdb=0 fall=1
-meas ac ph_mid find loopph at=fc_mid
-let pm = 180 + ph_mid
-set gain_mid = "$&gain_mid"
-set pm_mid = "$&pm"
-set fc_mid = "$&fc_mid"
-
-* out at vcm + 0.3 V
-alter vlevel dc = 0.3
-op
-let vo = v(out)
-set vout_high = "$&vo"
-ac dec 20 0.1 1e9
-let adiff = db(v(out)/(v(inp) - v(inn)))
-let loop = -v(vg)/v(inn)
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-meas ac gain_high find adiff at=1
-meas ac fc_high when loopdb=0 fall=1
-meas ac ph_high find loopph at=fc_high
-let pm = 180 + ph_high
-set gain_high = "$&gain_high"
-set pm_high = "$&pm"
-set fc_high = "$&fc_high"
-
-* out at vcm - 0.3 V
-alter vlevel dc = -0.3
-op
-let vo = v(out)
-set vout_low = "$&vo"
-ac dec 20 0.1 1e9
-let adiff = db(v(out)/(v(inp) - v(inn)))
-let loop = -v(vg)/v(inn)
-let loopdb = db(loop)
-let loopph = 180/pi*cph(loop)
-meas ac gain_low find adiff at=1
-meas ac fc_low when loopdb=0 fall=1
-meas ac ph_low find loopph at=fc_low
-let pm = 180 + ph_low
-set gain_low = "$&gain_low"
-set pm_low = "$&pm"
-set fc_low = "$&fc_low"
-
-* transconductance, out shorted to AC ground at vcm
-alter vlevel dc = 0
+alter vprobe ac = 1
+alter iprobe ac = 0
 alter cshort = 1
+op
+let idd = -i(vdda)*1e6
+echo "idd_ua = $&idd"
 ac lin 1 1e3 1e3
-let gm = abs(i(vshort)/(v(inp) - v(inn)))*1e6
-set gm_us = "$&gm"
+let gm = abs(i(vshort)/(v(vcm) - v(inn)))*1e6
+echo "gm_us = $&gm"
 
-* worst level
-let gains = vector(3)
-let gains[0] = $gain_mid
-let gains[1] = $gain_high
-let gains[2] = $gain_low
-let margins = vector(3)
-let margins[0] = $pm_mid
-let margins[1] = $pm_high
-let margins[2] = $pm_low
+* worst of both phases and three levels
+setplot const
 let gain_db = vecmin(gains)
 let pm_deg = vecmin(margins)
-let fc_mhz = $fc_mid/1e6
+let pm_transfer = vecmin(margins[0,2])
+let pm_hold = vecmin(margins[3,5])
+let fc_transfer_mhz = crossovers[0]
+let fc_hold_mhz = crossovers[3]
 echo "gain_db = $&gain_db"
 echo "pm_deg = $&pm_deg"
-echo "idd_ua = $idd_ua"
-echo "gm_us = $gm_us"
-echo "fc_mhz = $&fc_mhz"
-echo "vout_mid = $vout_mid"
-echo "vout_high = $vout_high"
-echo "vout_low = $vout_low"
-echo "pm_mid = $pm_mid"
-echo "pm_high = $pm_high"
-echo "pm_low = $pm_low"
+echo "pm_transfer = $&pm_transfer"
+echo "pm_hold = $&pm_hold"
+echo "fc_transfer_mhz = $&fc_transfer_mhz"
+echo "fc_hold_mhz = $&fc_hold_mhz"
 .endc
 .end
