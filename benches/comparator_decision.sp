@@ -70,7 +70,7 @@ rset     sets     set      100
 * ---------------------------------------------------------------- out2 source
 * Integrator 2 is held in phase 2, where the comparator decides. p1 has
 * opened before clkc rises, so Cin2 and Cd sit on vcm and only Ci2 faces
-* vg2, and out2 offers about 50 fF to the kickback. rdc closes the loop at
+* vg2, and out2 offers about 0.15 pF to the kickback. rdc closes the loop at
 * DC, so out2 follows the level. Its time constant with Ci2 is 70 ns, far
 * above the decision and far below the 1 us that each level has to settle.
 xbias    ibias1   ibias2   vdd      0        bias

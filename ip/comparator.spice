@@ -6,9 +6,10 @@
 
 * ---------------------------------------------------------------- StrongARM core
 * outa falls first when inp is above inn. The input pair is the smallest the
-* kit allows, because out2 offers about 50 fF to the kickback in phase 2.
-* A pair 0.3 um long already moved it by 16 mV before the decision.
-xtail   tail   clk    vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42  $ long, decision in 1.2 to 5.6 ns
+* kit allows, because out2 offers only about 0.15 pF to the kickback in
+* phase 2, most of it ota2's load capacitor. When out2 offered 50 fF, a pair
+* 0.3 um long moved it by 16 mV before the decision.
+xtail   tail   clk    vss   vss  sky130_fd_pr__nfet_01v8      w=0.42  l=1     ad=0.122  as=0.122  pd=1.42  ps=1.42  $ long, decision in 1.2 to 5.9 ns
 xinp    da     inp    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum, least kickback
 xinn    db     inn    tail  vss  sky130_fd_pr__nfet_01v8_lvt  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ matches xinp
 xna     outa   outb   da    vss  sky130_fd_pr__nfet_01v8      w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ latch, twice the pair

@@ -37,7 +37,16 @@ xmpa    mir   ncp   srca  vdd  sky130_fd_pr__pfet_01v8     w=2     l=2    nf=1  
 xmpb    out   ncp   srcb  vdd  sky130_fd_pr__pfet_01v8     w=2     l=2    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 0.375 uA, gm/ID 14
 
 * mirror
-xmma    srca  mir   vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 0.375 uA, gm/ID 11
-xmmb    srcb  mir   vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=4    nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58   $ 0.375 uA, gm/ID 11
+* Short devices keep the gate capacitance on mir small, so the mirror pole
+* stays well above the loop's crossover in the hold phase. At w = 2, l = 4
+* the hold-phase margin was 39 deg at tt.
+xmma    srca  mir   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1    nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ 0.375 uA, gm/ID 11
+xmmb    srcb  mir   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=1    nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58   $ 0.375 uA, gm/ID 11
+
+* output load
+* In the hold phase the loop closes through Ci2 alone, and out2 carries only
+* the comparator, Cg and about 70 fF of wire and plate estimates. One 0.1 pF
+* unit of integrator 2's array sets the crossover there.
+xcout   out   vss   sky130_fd_pr__cap_mim_m3_1  w=6.92  l=6.92  $ 0.1 pF, 72 deg in hold at tt
 
 .ends ota2

@@ -152,7 +152,9 @@ def figures_of(name, text, names):
 
 
 # ---------------------------------------------------------------- OTA decks
-# Loads of the transfer phase, as in the ota1_ac and ota2_ac benches.
+# Loads of the transfer phase. Only the DC gain and the static output limits
+# are read from these decks, so the capacitors need not be the integrators'
+# own; ota2_ac holds integrator2_network itself.
 OTA1_LOAD = """
 * integrating capacitor, 14 pF
 xci       vg     out    sky130_fd_pr__cap_mim_m3_1 w=83.5 l=83.5
