@@ -125,8 +125,8 @@ integrator1_feedback    Ci1, the Cc pair, Cg, reversal and   --
 ota1                    folded cascode, pfet_01v8_lvt pair,  13.5 uA
                         LVT folding sinks over res_high_po
 integrator2_network     Ci2, Cin2, Cd and their switches     --
-ota2                    folded cascode, landed ota1 scaled   2.6 uA
-                        by 1/4
+ota2                    folded cascode with a short mirror   2.6 uA
+                        and a 0.1 pF load on out
 comparator              StrongARM latch, SR latch, ready     0.014 uA
 bias                    beta multiplier on res_xhigh_po,     1.3 uA
                         cascoded outputs, start-up
@@ -146,7 +146,10 @@ Every row of the specification and of the project is listed below with its
 worst figure over its corners, levels and samples. The figures come from
 one run of the CI script in a clean clone of commit 0b58091, pinned to two
 cores and started on 2026-12-25, in which both configurations ended SIGNOFF
-PASS and signoff/pending was empty. The
+PASS and signoff/pending was empty. The rows ota2_phase_margin, ota2_gain
+and comparator_ready are from signoff sim runs of ota2_ac and
+comparator_decision at tt, ss and ff on commit 1d737cf (2026-12-25), which
+gave ota2 its short mirror and load capacitor. The
 source says whether the figure comes from the extracted first integrator
 (with the other blocks as schematics), from schematics alone, from the
 model, or from logic. signoff's own table marks every row of a
@@ -165,7 +168,8 @@ settling                 <= 0.1%       0.084% (ss)         extracted core
 settling, core alone     <= 0.1%       0.041% (ss)         extracted core
 offset                   <= 1 mV       0.349 mV (ff, s24)  extracted core,
                                                            30 samples
-ota2_phase_margin        >= 45 deg     83.9 deg (ff)       schematic
+ota2_phase_margin        >= 45 deg     71.7 deg (ss,       schematic
+                                       hold phase)
 bias_startup             <= 100 us     4.63 us (ss, 1 us)  schematic
 sndr                     >= 80 dB      82.6 dB (ss)        model
 sndr_stretch             >= 86 dB      82.6 dB (ss)        model, missed,
@@ -179,11 +183,11 @@ decimator_routing        0             0                   flow
 decimator_setup          >= 0 ns       1844.7 ns           flow
 decimator_hold           >= 0 ns       0.209 ns            flow
 integrator1_pole         <= 0.3%       0.195% (ff)         extracted core
-comparator_ready         <= 50 ns      5.60 ns (ss)        schematic
+comparator_ready         <= 50 ns      5.94 ns (ss)        schematic
 comparator_hold          0             0                   schematic
 lost_packets (both)      0             0                   extracted core
 wrong_packets (both)     0             0                   extracted core
-ota2_gain                >= 60 dB      69.81 dB (ss)       schematic
+ota2_gain                >= 60 dB      69.26 dB (ss)       schematic
 phase_gap                >= 0.5 ns     0.689 ns (ff)       schematic
 =======================  ============  ==================  ===================
 
@@ -230,7 +234,13 @@ modulator_dc           every current from vdd, averaged over the 512
 power_uw               measured periods, times vdd
 ota1_ac gain_db,       open-loop gain at 1 Hz and loop phase margin in the
 pm_deg                 transfer-phase configuration, worst over out at vcm
-                       and vcm +/- 0.35 V (ota2: +/- 0.3 V)
+                       and vcm +/- 0.35 V
+ota2_ac gain_db,       open-loop gain at 1 Hz and loop phase margin from
+pm_deg                 voltage and current injection at ota2's gate, with
+                       integrator2_network held in the transfer phase and in
+                       the hold phase, the comparator, Cg and the wire and
+                       bottom-plate estimates on out2, worst over both
+                       phases and out2 at vcm and vcm +/- 0.3 V
 integrator1_settling   six transfers of large packets from reset at
 error_pct              vin = vcm - 0.24 V, against the same run at eight
                        times the period, in percent of each step, read 10 ns
@@ -486,11 +496,14 @@ same make target printed CsA, CsB and the input-pair thresholds of three
 samples from benches/mismatch_draws.sp, and every unit and finger drew its
 own value.
 
-The comparator's offset is larger than the plan allows. Without mismatch it
-is +5.3 to +6.4 mV (kickback onto out2), and in the ten mismatch samples of
-the hd2 row at tt it ranged from -45.9 to +35.1 mV (sigma 26 mV, the
-model's characterisation in the CI run of section 5), against the 10 mV
-that the architecture calls harmless. The input pair is
+The comparator's offset is larger than the plan allows. In the CI run of
+commit 0b58091, before ota2 carried its 0.1 pF load, it was +5.3 to
++6.4 mV without mismatch (kickback onto out2), and in the ten mismatch
+samples of the hd2 row at tt it ranged from -45.9 to +35.1 mV (sigma
+26 mV, the model's characterisation), against the 10 mV that the
+architecture calls harmless. With the load, comparator_decision reads a
+kickback of 2.6 to 4.7 mV at the three corners (signoff sim on commit
+1d737cf). The input pair is
 the smallest that the kit allows, chosen for decision time. Both
 integrators shape the offset, and no row moved with it: the ten samples
 above, the model rows with each sample's offset (section 5), and the
@@ -584,9 +597,12 @@ Each block's shortest bench was run once outside CI at the crossings that
 the supply and temperature ranges allow, with the real bias cell, on the
 extracted integrator1 and ota1 and the schematic of the other blocks
 (benches/crossings.toml with signoff sim, runs of 2026-12-23; make crossings
-repeats them). The bias start-up and ota2 runs held the schematic ota1 as
-load, and the comparator and phase generator runs are schematic. The passive corner is typical unless named. Every row holds
-at every crossing, and the worst figures are listed below.
+repeats them). The ota2 and comparator rows are from runs of 2026-12-25 on
+commit 1d737cf, with ota2's short mirror and load capacitor. The bias
+start-up runs held the schematic ota1 as load, and the ota2, comparator and
+phase generator runs are schematic. The passive corner is typical unless
+named. Every row holds at every crossing, and the worst figures are listed
+below.
 
 ======================  =========  ==========  ==========  ===========  ===========  ======
 Figure                  ss 1.62 V  ff 1.62 V   ff 1.98 V   ss 1.62 V    ff 1.98 V    Limit
@@ -595,13 +611,14 @@ Figure                  ss 1.62 V  ff 1.62 V   ff 1.98 V   ss 1.62 V    ff 1.98 
 ======================  =========  ==========  ==========  ===========  ===========  ======
 ota1 gain (dB)          61.7       63.0        68.9        69.3         68.1         >= 60
 ota1 phase (deg)        90.8       88.0        86.8        94.3         87.5         >= 60
-ota2 gain (dB)          67.4       67.1        71.2        70.7         70.6         --
-ota2 phase (deg)        87.1       85.1        83.4        87.7         85.1         >= 45
+ota2 gain (dB)          67.3       67.0        71.1        70.5         70.4         >= 60
+ota2 transfer (deg)     96.2       90.6        88.5        103.2        89.4         >= 45
+ota2 hold (deg)         74.6       73.4        70.1        70.9         74.0         >= 45
 settling (%)            0.022      0.018       0.001       0.046        0.025        <= 0.1
 pole error (%)          +0.009     -0.005      -0.008      +0.213       -0.196       <= 0.3
 offset, nominal (mV)    0.088      0.032       0.124       0.053        0.157        <= 1
-comparator ready (ns)   4.52       2.15        1.18        5.57         1.41         <= 50
-kickback (mV)           8.6        10.3        12.5        7.9          12.9         --
+comparator ready (ns)   4.84       2.31        1.22        5.92         1.51         <= 50
+kickback (mV)           3.0        3.5         4.2         3.1          3.9          --
 phase non-overlap (ns)  1.54       0.99        0.69        1.45         0.78         >= 0.5
 bias start-up (us)      2.78       2.02        1.40        4.56         1.26         <= 100
 ======================  =========  ==========  ==========  ===========  ===========  ======

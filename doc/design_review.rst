@@ -9,7 +9,8 @@ first transistor modulator, read as netlists and waveforms, and T1 from a
 review of the plan's CPU budget against the first full build. T2 and T3
 came from a review of the resonator plan, and T4 to T6 and T9 from a review
 of the CI structure, which read the netlists, decks
-and run folders of the landed project. Every finding
+and run folders of the landed project. S1 came from a reading of the
+second integrator in both of its phases. Every finding
 below held for the design as it stood. The table gives the failing case, its
 severity, the fix taken and the bench or run that covers it here.
 
@@ -256,3 +257,9 @@ severity, the fix taken and the bench or run that covers it here.
        Each change of the characterisation is judged on every one of the
        hd2 row's ten mismatch samples.
      - Note 'Model characterisation: CPU cost', section 6.
+   * - S1
+     - In integrator 2's hold phase ota2 crossed over near 10 MHz at 39.5
+       to 40.9 deg; ota2_ac measured only the transfer phase.
+     - serious
+     - A 0.5/1 um mirror and 0.1 pF on out: 71.7 deg.
+     - ota2_ac, both phases.

@@ -33,8 +33,8 @@ and no undecided one, with a worst clock-to-ready time of 3.7 ns.
 
 The tail node is now reset to vdd with the other inner nodes, so no node of
 the comparator floats in either phase. The tail switch is 0.42 um by 1 um,
-and the worst clock-to-ready time is 1.2 to 5.6 ns over the corners and
-crossings. This length was chosen in 100-period copies of the loop at the
+and the worst clock-to-ready time is 1.2 to 5.9 ns over the corners and
+crossings (1.2 to 5.6 ns before ota2 carried its 0.1 pF load). This length was chosen in 100-period copies of the loop at the
 default trtol. With a switch 1 um wide and 0.15 um long, ngspice stepped over
 whole decisions, the latch settled either way, and the loop lost control.
 With 2 um and 4 um lengths, near-balanced latches chattered again, for 43 ns
@@ -42,10 +42,10 @@ once in 104 periods at 2 um, and at 4 um for more than 20 ns 11 times, 7 of
 them for the whole phase.
 
 The input pair is the smallest device of the kit (0.42 um by 0.15 um),
-because out2 offers about 50 fF at 100 to 300 MHz in phase 2, when only Ci2
-faces vg2.
-Longer pairs kicked out2 by 16 mV (0.3 um) and 23 mV (0.5 um) before the
-decision.
+because out2 offered about 50 fF at 100 to 300 MHz in phase 2, when only
+Ci2 faces vg2. Longer pairs kicked out2 by 16 mV (0.3 um) and 23 mV
+(0.5 um) before the decision. ota2's 0.1 pF load has since raised that
+capacitance to about 0.15 pF (note 'Comparator: kickback offset').
 
 4 Results
 =========

@@ -6,8 +6,8 @@ Comparator: kickback offset
 ========
 
 The comparator sees out2 as its inp and vcm as its inn. It decides in phase
-2, after p1 has opened, so only Ci2 faces vg2 and out2 offers about 50 fF
-at 100 to 300 MHz. inn is driven through 100 Ohm and recovers within
+2, after p1 has opened, so only Ci2 faces vg2 and out2 offers about 0.15 pF
+at 100 to 300 MHz, most of it ota2's 0.1 pF load capacitor. inn is driven through 100 Ohm and recovers within
 picoseconds. The charge that the input pair draws at the evaluate edge
 therefore moves out2 alone, and acts as an offset of the comparator. It does
 not change the charge of integrator 2, because vg2 holds its charge and ota2
@@ -22,7 +22,9 @@ the smallest device of the kit (0.42 um by 0.15 um).
 =========
 
 comparator_decision reads the kickback on out2 - vcm at each decision. The
-figures for the input pair length are given below (tt, schematic).
+pair length was chosen when out2 offered about 50 fF, before ota2 carried
+its load capacitor. The figures of that choice are given below (tt,
+schematic).
 
 ==========  ===============  ====================
 Pair l      kickback_mv      kickback_decision_mv
@@ -40,6 +42,10 @@ shape an offset of this size.
 
 With Cin2 and Cd left on vg2, as in phase 1, the same comparator kicked out2
 by 4.8 mV at tt. That load is not the one the comparator decides against.
+
+With ota2's load capacitor, comparator_decision reads a kickback of 3.6 mV
+at tt, 2.6 mV at ss and 4.7 mV at ff (signoff sim on commit 1d737cf, the
+note 'ota2: phase margin in integrator 2's hold phase').
 
 3 First cut
 ===========

@@ -17,9 +17,11 @@ their rails.
 Every current ratio is built from identical fingers (nf), because ratios set
 by width alone were far off (see the note 'OTA: current ratios by width').
 Each input device is split into repeated instances (four in ota1, three in
-ota2) so that every unit draws its own mismatch. ota2 is ota1 scaled down by
-four, with the nfet cascode bias diode made of two 15 um devices in series
-(see the note 'OTA: ota2 nfet cascode bias').
+ota2) so that every unit draws its own mismatch. ota2 is the earlier ota1
+scaled down by four, with the nfet cascode bias diode made of two 15 um
+devices in series (see the note 'OTA: ota2 nfet cascode bias'), a mirror of
+0.5/1 um devices and a 0.1 pF MIM load on out (see the note 'ota2: phase
+margin in integrator 2's hold phase').
 
 The devices were sized from the gm/ID tables of tools/gmid.py. The design
 currents of ota1 and the gm/ID that the tables give for them at tt and ss
@@ -62,10 +64,12 @@ The ibias pin sits at a diode drop below vdd.
 =========
 
 The ota1_ac and ota2_ac testbenches place each OTA in its integrator's
-transfer phase and take the reference current from the real bias cell. The
-gain is the worst open-loop DC gain over the three output levels, the phase
-margin is that of the loop gain in the transfer phase, and gm_us is the
-transconductance with out shorted to AC ground.
+transfer phase and take the reference current from the real bias cell.
+ota2_ac also holds integrator2_network in its hold phase, with the
+comparator, Cg and the top level's estimates on out2. The gain is the worst
+open-loop DC gain over the three output levels, the phase margin is that of
+the loop gain (in both phases for ota2), and gm_us is the transconductance
+with out shorted to AC ground.
 
 Fed from the bias cell at ss (0.733 uA), ota1 reads as follows (schematic,
 signoff sim of ota1_ac at ss).
@@ -98,11 +102,24 @@ ota2   ss      70.6     89.2    2.61    10.0    1.10    0.510    1.110
 ota2   ff      70.6     83.8    2.56    8.18    1.11    0.690    1.290
 =====  ======  =======  ======  ======  ======  ======  =======  =======
 
-The crossover of ota2 in these runs gives a linear settling of its packet to
-1% in about 0.7 us. With the same bench current sink, both benches also
-pass at the crossings of ss at 1.62 V and 85 C, ff at 1.62 V and 85 C, and
-ff at 1.98 V and -20 C; they have not been run there with the bias cell. The lowest gain
-among them is described in the note 'OTA: ota1 gain at ss, 1.62 V and 85 C'.
+The ota2 rows are of the earlier ota2, with a 2/4 um mirror and no load
+capacitor, in the transfer phase alone. With the bias cell, the present
+ota2 reads as follows (signoff sim of ota2_ac on commit 1d737cf).
+
+======  =======  ============  ========  ======  ======
+Corner  gain_db  pm transfer   pm hold   idd_ua  gm_us
+======  =======  ============  ========  ======  ======
+tt      70.9     90.5          72.6      2.58    9.18
+ss      69.3     99.8          71.7      1.91    7.62
+ff      70.6     89.5          72.8      3.68    11.29
+======  =======  ============  ========  ======  ======
+
+Its transfer crossover of 0.77 MHz at ss gives a linear settling of its
+packet to 1% in about 1 us. With the bench current sink, both benches also
+passed at the crossings of ss at 1.62 V and 85 C, ff at 1.62 V and 85 C,
+and ff at 1.98 V and -20 C. The lowest gain among them is described in the
+note 'OTA: ota1 gain at ss, 1.62 V and 85 C'. The datasheet's crossings
+give both OTAs with the bias cell.
 
 With ota1 fed from the bias cell at ss, integrator1_settling reads 0.060%
 (see the note 'OTA: integrator1 settling sample time').

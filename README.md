@@ -55,7 +55,10 @@ netlist stands in every bench. The top cell has the ports below.
 The figures below come from one run of `taskset -c 0,1 bash .ci/run` in a
 clean clone of commit 0b58091, started on 2026-12-25 with an empty HOME,
 in which signoff/integrator1.toml and signoff/modulator.toml both ended
-SIGNOFF PASS and signoff/pending was empty. The first integrator and ota1 are
+SIGNOFF PASS and signoff/pending was empty, except the rows marked commit
+1d737cf, which come from signoff sim runs of ota2_ac and comparator_decision
+at tt, ss and ff on that commit (2026-12-25), after ota2 got its short
+mirror and load capacitor. The first integrator and ota1 are
 simulated from their extracted layout and every other block from its
 schematic (signoff's table says "on the schematic" for every row of a
 configuration of kind models). The worst value over the row's corners,
@@ -71,7 +74,7 @@ levels and samples is given.
 | settling | at most 0.1% | 0.084% (ss) | extracted core | met |
 | settling, drawn core alone | at most 0.1% | 0.041% (ss) | extracted core | met |
 | offset | at most 1 mV | 0.349 mV (ff, sample 24) | extracted core, 30 samples | met |
-| ota2_phase_margin | at least 45 deg | 83.9 deg (ff) | schematic | met |
+| ota2_phase_margin | at least 45 deg | 71.7 deg (ss, hold phase) | schematic, commit 1d737cf | met |
 | bias_startup | at most 100 us | 4.63 us (ss, 1 us ramp) | schematic | met |
 | sndr | at least 80 dB | 82.6 dB (ss) | model, ss parameters | met |
 | sndr_stretch | at least 86 dB | 82.6 dB (ss) | model, ss parameters | missed (stretch, gates nothing) |
@@ -83,9 +86,9 @@ levels and samples is given.
 | decimator_setup | at least 0 ns | 1844.7 ns | flow, slow and fast, 5% derate | met |
 | decimator_hold | at least 0 ns | 0.209 ns | flow, slow and fast, 5% derate | met |
 | integrator1_pole (own row) | at most 0.3% | 0.195% (ff) | extracted core | met |
-| comparator_ready (own row) | at most 50 ns | 5.60 ns (ss) | schematic | met |
+| comparator_ready (own row) | at most 50 ns | 5.94 ns (ss) | schematic, commit 1d737cf | met |
 | lost_packets, both rows (own) | 0 | 0 (the nine agreement runs and the four levels at tt) | extracted core | met |
-| ota2_gain (own row) | at least 60 dB | 69.81 dB (ss) | schematic | met |
+| ota2_gain (own row) | at least 60 dB | 69.26 dB (ss) | schematic, commit 1d737cf | met |
 | phase_gap (own row) | at least 0.5 ns | 0.689 ns (ff) | schematic | met |
 | comparator_hold (own row) | 0 | 0 (every corner, both bits) | schematic | met |
 | wrong_packets, both rows (own) | 0 | 0 (the nine agreement runs and the four levels at tt) | extracted core | met |
