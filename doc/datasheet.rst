@@ -133,65 +133,81 @@ bias                    beta multiplier on res_xhigh_po,     1.3 uA
 phase_generator         28 standard cells                    0.36 uA
 ======================  ===================================  ===========
 
-The OTA currents include their 1.0 uA and 0.5 uA references. The ota1, ota2
-and bias figures are from ota1_ac, ota2_ac and bias_startup at tt in the CI
-run of section 5 (ota1 extracted, the others schematic). The comparator and
-phase generator currents are from signoff sim runs of comparator_decision and
-phase_timing at tt on 2026-12-23 (schematic).
+The OTA currents include their 1.0 uA and 0.5 uA references. At tt, the ota1
+figure is from ota1_ac in the runs of the ota1 noise note (extracted), the
+ota2 figure from ota2_ac on commit 1d737cf and the bias figure from
+bias_startup in the CI run of commit 0b58091 (both schematic). The
+comparator and phase generator currents are from signoff sim runs of
+comparator_decision and phase_timing at tt on 2026-12-23 (schematic).
 
 5 Performance
 =============
 
 Every row of the specification and of the project is listed below with its
-worst figure over its corners, levels and samples. The figures come from
-one run of the CI script in a clean clone of commit 0b58091, pinned to two
-cores and started on 2026-12-25, in which both configurations ended SIGNOFF
-PASS and signoff/pending was empty. The rows ota2_phase_margin, ota2_gain
-and comparator_ready are from signoff sim runs of ota2_ac and
-comparator_decision at tt, ss and ff on commit 1d737cf (2026-12-25), which
-gave ota2 its short mirror and load capacitor. The
-source says whether the figure comes from the extracted first integrator
-(with the other blocks as schematics), from schematics alone, from the
-model, or from logic. signoff's own table marks every row of a
+worst figure over its corners, levels and samples, except the two rows of
+the resonator, whose range of g is given in section 2. The figures come
+from three sets of runs, named in the last column.
+
+=========  ================================================================
+Run        Runs
+=========  ================================================================
+CI         one run of the CI script in a clean clone of commit 0b58091,
+           pinned to two cores and started on 2026-12-25, in which both
+           configurations ended SIGNOFF PASS and signoff/pending was empty.
+           It predates the quieter ota1, the resonator and ota2's load
+           capacitor, so its rows are of that earlier circuit.
+ota1 note  the signoff sim runs of 2026-12-25 listed in the note 'ota1:
+           sampled noise of the first integrator's OTA', on the kept ota1
+           before the resonator was added
+1d737cf    signoff sim runs of ota2_ac and comparator_decision at tt, ss and
+           ff on commit 1d737cf (2026-12-25), with ota2's short mirror and
+           load capacitor
+=========  ================================================================
+
+The source says whether the figure comes from the extracted first
+integrator (with the other blocks as schematics), from schematics alone,
+from the model, or from logic. signoff's own table marks every row of a
 configuration of kind models as simulated on the schematic, because the
 drawn cells are extracted by their layout keys.
 
-=======================  ============  ==================  ===================
-Row                      Limit         Worst (where)       Source
-=======================  ============  ==================  ===================
-analog_power             <= 36 uW      24.71 uW (tt)       extracted core
-function_typical         <= 0.5%       0.206% (tt, -0.6)   extracted core
-function_corners         <= 0.5%       0.318% (ff, -0.5)   extracted core
-ota1_gain                >= 60 dB      68.45 dB (ff)       extracted ota1
-ota1_phase_margin        >= 60 deg     86.9 deg (ff)       extracted ota1
-settling                 <= 0.1%       0.084% (ss)         extracted core
-settling, core alone     <= 0.1%       0.041% (ss)         extracted core
-offset                   <= 1 mV       0.349 mV (ff, s24)  extracted core,
+=======================  ============  ==================  ===============  =========
+Row                      Limit         Worst (where)       Source           Run
+=======================  ============  ==================  ===============  =========
+analog_power             <= 36 uW      32.34 uW (tt,       extracted core   ota1 note
+                                       level 0.25)
+function_typical         <= 0.5%       0.206% (tt, -0.6)   extracted core   CI
+function_corners         <= 0.5%       0.318% (ff, -0.5)   extracted core   CI
+ota1_gain                >= 60 dB      66.3 dB (ff)        extracted ota1   ota1 note
+ota1_phase_margin        >= 60 deg     86.6 deg (ff)       extracted ota1   ota1 note
+settling                 <= 0.1%       0.045% (ss)         extracted core   ota1 note
+settling, core alone     <= 0.1%       0.014% (ss)         extracted core   ota1 note
+offset                   <= 1 mV       0.412 mV (ff, s2)   extracted core,  ota1 note
                                                            30 samples
-ota2_phase_margin        >= 45 deg     71.7 deg (ss,       schematic
+ota2_phase_margin        >= 45 deg     71.7 deg (ss,       schematic        1d737cf
                                        hold phase)
-bias_startup             <= 100 us     4.63 us (ss, 1 us)  schematic
-sndr                     >= 80 dB      82.6 dB (ss)        model
-sndr_stretch             >= 86 dB      82.6 dB (ss)        model, missed,
+bias_startup             <= 100 us     4.63 us (ss, 1 us)  schematic        CI
+sndr                     >= 80 dB      82.6 dB (ss)        model            CI
+sndr_stretch             >= 86 dB      82.6 dB (ss)        model, missed,   CI
                                                            gates nothing
-hd2                      <= -70 dBc    -94.4 dBc (tt, s3)  model, 10 samples
-model_agreement          <= 1%         0.033% (ss)         model and
+hd2                      <= -70 dBc    -94.4 dBc (tt, s3)  model, 10        CI
+                                                           samples
+model_agreement          <= 1%         0.033% (ss)         model and        CI
                                                            extracted core
-decimator_bench          0 failures    0 (272 words)       logic
-decimator_reset          0 unknown     0                   logic
-decimator_routing        0             0                   flow
-decimator_setup          >= 0 ns       1844.7 ns           flow
-decimator_hold           >= 0 ns       0.209 ns            flow
-integrator1_pole         <= 0.3%       0.195% (ff)         extracted core
-comparator_ready         <= 50 ns      5.94 ns (ss)        schematic
-comparator_hold          0             0                   schematic
-lost_packets (both)      0             0                   extracted core
-wrong_packets (both)     0             0                   extracted core
-ota2_gain                >= 60 dB      69.26 dB (ss)       schematic
-phase_gap                >= 0.5 ns     0.689 ns (ff)       schematic
-=======================  ============  ==================  ===================
+decimator_bench          0 failures    0 (272 words)       logic            CI
+decimator_reset          0 unknown     0                   logic            CI
+decimator_routing        0             0                   flow             CI
+decimator_setup          >= 0 ns       1844.7 ns           flow             CI
+decimator_hold           >= 0 ns       0.209 ns            flow             CI
+integrator1_pole         <= 0.3%       0.193% (ff)         extracted core   ota1 note
+comparator_ready         <= 50 ns      5.94 ns (ss)        schematic        1d737cf
+comparator_hold          0             0                   schematic        CI
+lost_packets (both)      0             0                   extracted core   CI
+wrong_packets (both)     0             0                   extracted core   CI
+ota2_gain                >= 60 dB      69.26 dB (ss)       schematic        1d737cf
+phase_gap                >= 0.5 ns     0.689 ns (ff)       schematic        CI
+=======================  ============  ==================  ===============  =========
 
-The model figures at each corner of the same run are listed below. SNDR at
+The model figures at each corner of the CI run are listed below. SNDR at
 tt is the nominal figure of the hd2 samples' range.
 
 ===================  ==============  ==============  ==============
@@ -205,7 +221,7 @@ a c / d              0.251           0.251           --
 agreement (%)        0.009           0.033           0.030
 ===================  ==============  ==============  ==============
 
-The six planted faults of the same run were caught: a Ci1 unit flipped in
+The six planted faults of the CI run were caught: a Ci1 unit flipped in
 the layout and ota1's cascode bias swapped (LVS of integrator1), the
 comparator's ready gate swapped (comparator_ready), ota2's output cascode
 with its gate on the output, twice, and a comb of the decimator without its
@@ -331,7 +347,10 @@ settling residue           integrator 2 samples y1 + s1 J + s3 J^3, where J
 comparator offset          the bit is 1 when y2 exceeds the offset
 noise                      each packet adds a Gaussian draw of
                            packet_noise_uv, referred to the input, from a
-                           seeded stream
+                           seeded stream. packet_noise_uv is estimated in
+                           phase 2 (A's transfer) and applied to both
+                           packets. Phase 1 (B's transfer) was not
+                           estimated
 =========================  =================================================
 
 The command bench model/bench.py characterises the blocks at the run's
@@ -491,8 +510,10 @@ none     0.131       0     0.627 - 1.144   24.71
 The worst error is 0.137% (sample 10), against 0.5% for the function rows,
 and it moves by at most 0.006% from the nominal run, so the error is the
 gain of the packets and not the mismatch. The power moves with the bias
-cell's mirrors, up to 30.05 uW against the 36 uW of the specification. The
-same make target printed CsA, CsB and the input-pair thresholds of three
+cell's mirrors. These power figures are of the earlier ota1, before its
+noise work, which adds about 7.6 uW at tt (32.34 against 24.71 uW in
+section 5). The landed circuit has not been run with mismatch, so they
+show no margin to the power limit. The same make target printed CsA, CsB and the input-pair thresholds of three
 samples from benches/mismatch_draws.sp, and every unit and finger drew its
 own value.
 
@@ -640,13 +661,14 @@ compensation pair but not the extracted wiring that it cancels.
 12 Noise
 ========
 
-The noise of the first integrator's transfer phase is estimated with
-integrator1_noise on the extracted integrator1 (signoff sim runs of
-2026-12-25 on commit d0ae320), because ngspice has no periodic noise
-analysis. The figures below are referred to the input and are the noise
-that one transfer leaves on Ci1, against kT/Cs of one 2 pF sampling
-capacitor. The model takes packet_noise_uv, the two together, as the noise
-of each packet. The landed ota1 before the quieter one is given beside them
+The noise of the first integrator's transfer in phase 2, where A
+transfers, is estimated with integrator1_noise on the extracted integrator1
+(signoff sim runs of 2026-12-25 on commit d0ae320), because ngspice has no
+periodic noise analysis. Phase 1, where B transfers with Ci1 the other way
+round, was not estimated. The figures below are referred to the input and
+are the noise that A's transfer leaves on Ci1, against kT/Cs of one 2 pF
+sampling capacitor. The model takes packet_noise_uv, the two together, as
+the noise of both A's and B's packets. The landed ota1 before the quieter one is given beside them
 (runs of 2026-12-23).
 
 ======  ==================  =========  ===========  ===============  ===========
@@ -664,8 +686,8 @@ res_high_po degeneration, and the input pair and the devices outside the OTA
 alone give about 0.97 at tt, a share set by kT over the closed loop's load
 rather than by gm. Three recorded attempts and their rows are in the note
 'ota1: sampled noise of the first integrator's OTA'. The attempt kept meets
-every row on the extracted core and takes the analog power at tt from 24.7
-to 32.5 uW.
+every row on the extracted core and raises the analog power at tt to the
+figure of section 5.
 
 The bias cell's res_xhigh_po shows noise only in its two head resistors
 (about 0.027 uV across Ci1 at tt). The kit models its body as a behavioural
@@ -688,7 +710,7 @@ density error at the thirteen levels of section 8.
 .. image:: plots/density_error.png
 
 The third is the model's spectrum at ss from the sndr row of the CI run of
-section 5.
+commit 0b58091 (section 5).
 
 .. image:: plots/model_spectrum_ss.png
 

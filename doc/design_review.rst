@@ -9,8 +9,8 @@ first transistor modulator, read as netlists and waveforms, and T1 from a
 review of the plan's CPU budget against the first full build. T2 and T3
 came from a review of the resonator plan, and T4 to T6 and T9 from a review
 of the CI structure, which read the netlists, decks
-and run folders of the landed project. S1 came from a reading of the
-second integrator in both of its phases. Every finding
+and run folders of the landed project. S1 and S2 came from readings of
+the second integrator in both of its phases and of the results tables. Every finding
 below held for the design as it stood. The table gives the failing case, its
 severity, the fix taken and the bench or run that covers it here.
 
@@ -263,3 +263,9 @@ severity, the fix taken and the bench or run that covers it here.
      - serious
      - A 0.5/1 um mirror and 0.1 pF on out: 71.7 deg.
      - ota2_ac, both phases.
+   * - S2
+     - Tables gave analog power from before ota1's noise work (24.71
+       against 32.34 uW) and phase 2's noise estimate for both phases.
+     - minor (documents)
+     - Every row names its run. The noise figures name their phase.
+     - Datasheet, sections 5, 8 and 12.

@@ -52,56 +52,64 @@ netlist stands in every bench. The top cell has the ports below.
 
 ## 2 Results
 
-The figures below come from one run of `taskset -c 0,1 bash .ci/run` in a
-clean clone of commit 0b58091, started on 2026-12-25 with an empty HOME,
-in which signoff/integrator1.toml and signoff/modulator.toml both ended
-SIGNOFF PASS and signoff/pending was empty, except the rows marked commit
-1d737cf, which come from signoff sim runs of ota2_ac and comparator_decision
-at tt, ss and ff on that commit (2026-12-25), after ota2 got its short
-mirror and load capacitor. The first integrator and ota1 are
-simulated from their extracted layout and every other block from its
-schematic (signoff's table says "on the schematic" for every row of a
-configuration of kind models). The worst value over the row's corners,
-levels and samples is given.
+The figures below come from three sets of runs, named in the Run column.
 
-| Row | Limit | Worst (where) | Source | Status |
-|---|---|---|---|---|
-| analog_power | at most 36 uW | 24.71 uW (tt, worst of three levels) | extracted core | met |
-| function_typical | at most 0.5% | 0.206% (tt, level -0.6) | extracted core | met |
-| function_corners | at most 0.5% | 0.318% (ff, level -0.5) | extracted core | met |
-| ota1_gain | at least 60 dB | 68.45 dB (ff) | extracted ota1 | met |
-| ota1_phase_margin | at least 60 deg | 86.9 deg (ff) | extracted ota1 | met |
-| settling | at most 0.1% | 0.084% (ss) | extracted core | met |
-| settling, drawn core alone | at most 0.1% | 0.041% (ss) | extracted core | met |
-| offset | at most 1 mV | 0.349 mV (ff, sample 24) | extracted core, 30 samples | met |
-| ota2_phase_margin | at least 45 deg | 71.7 deg (ss, hold phase) | schematic, commit 1d737cf | met |
-| bias_startup | at most 100 us | 4.63 us (ss, 1 us ramp) | schematic | met |
-| sndr | at least 80 dB | 82.6 dB (ss) | model, ss parameters | met |
-| sndr_stretch | at least 86 dB | 82.6 dB (ss) | model, ss parameters | missed (stretch, gates nothing) |
-| hd2 | at most -70 dBc | -94.4 dBc (tt, sample 3) | model, 10 mismatch samples | met |
-| model_agreement | at most 1% | 0.033% (ss) | model against extracted core | met |
-| decimator_bench | 0 failures | 0 of 272 words | logic, Icarus | met |
-| decimator_reset | 0 unknown outputs | 0 | logic, Icarus | met |
-| decimator_routing | 0 violations | 0 | OpenROAD flow, sky130hd | met |
-| decimator_setup | at least 0 ns | 1844.7 ns | flow, slow and fast, 5% derate | met |
-| decimator_hold | at least 0 ns | 0.209 ns | flow, slow and fast, 5% derate | met |
-| integrator1_pole (own row) | at most 0.3% | 0.195% (ff) | extracted core | met |
-| comparator_ready (own row) | at most 50 ns | 5.94 ns (ss) | schematic, commit 1d737cf | met |
-| lost_packets, both rows (own) | 0 | 0 (the nine agreement runs and the four levels at tt) | extracted core | met |
-| ota2_gain (own row) | at least 60 dB | 69.26 dB (ss) | schematic, commit 1d737cf | met |
-| phase_gap (own row) | at least 0.5 ns | 0.689 ns (ff) | schematic | met |
-| comparator_hold (own row) | 0 | 0 (every corner, both bits) | schematic | met |
-| wrong_packets, both rows (own) | 0 | 0 (the nine agreement runs and the four levels at tt) | extracted core | met |
+- CI: one run of `taskset -c 0,1 bash .ci/run` in a clean clone of commit
+  0b58091, started on 2026-12-25 with an empty HOME, in which
+  signoff/integrator1.toml and signoff/modulator.toml both ended SIGNOFF
+  PASS and signoff/pending was empty. It predates the quieter ota1, the
+  resonator and ota2's load capacitor, so its rows are of that earlier
+  circuit.
+- ota1 note: the signoff sim runs of 2026-12-25 listed in the note 'ota1:
+  sampled noise of the first integrator's OTA', on the kept ota1 before
+  the resonator was added.
+- 1d737cf: signoff sim runs of ota2_ac and comparator_decision at tt, ss
+  and ff on commit 1d737cf (2026-12-25), with ota2's short mirror and load
+  capacitor.
 
-The six planted faults were caught: two in the drawn core by LVS, the
-comparator's ready gate by comparator_ready, ota2's output cascode by
-ota2_gain (6.78 dB at ss) and by sndr (the model's SNDR at ss fell to
+The first integrator and ota1 are simulated from their extracted layout and
+every other block from its schematic (signoff's table says "on the
+schematic" for every row of a configuration of kind models). The worst
+value over the row's corners, levels and samples is given.
+
+| Row | Limit | Worst (where) | Source | Run | Status |
+|---|---|---|---|---|---|
+| analog_power | at most 36 uW | 32.34 uW (tt, modulator_dc at level 0.25) | extracted core | ota1 note | met |
+| function_typical | at most 0.5% | 0.206% (tt, level -0.6) | extracted core | CI | met |
+| function_corners | at most 0.5% | 0.318% (ff, level -0.5) | extracted core | CI | met |
+| ota1_gain | at least 60 dB | 66.3 dB (ff) | extracted ota1 | ota1 note | met |
+| ota1_phase_margin | at least 60 deg | 86.6 deg (ff) | extracted ota1 | ota1 note | met |
+| settling | at most 0.1% | 0.045% (ss) | extracted core | ota1 note | met |
+| settling, drawn core alone | at most 0.1% | 0.014% (ss) | extracted core | ota1 note | met |
+| offset | at most 1 mV | 0.412 mV (ff, sample 2) | extracted core, 30 samples | ota1 note | met |
+| ota2_phase_margin | at least 45 deg | 71.7 deg (ss, hold phase) | schematic | 1d737cf | met |
+| bias_startup | at most 100 us | 4.63 us (ss, 1 us ramp) | schematic | CI | met |
+| sndr | at least 80 dB | 82.6 dB (ss) | model, ss parameters | CI | met |
+| sndr_stretch | at least 86 dB | 82.6 dB (ss) | model, ss parameters | CI | missed (stretch, gates nothing) |
+| hd2 | at most -70 dBc | -94.4 dBc (tt, sample 3) | model, 10 mismatch samples | CI | met |
+| model_agreement | at most 1% | 0.033% (ss) | model against extracted core | CI | met |
+| decimator_bench | 0 failures | 0 of 272 words | logic, Icarus | CI | met |
+| decimator_reset | 0 unknown outputs | 0 | logic, Icarus | CI | met |
+| decimator_routing | 0 violations | 0 | OpenROAD flow, sky130hd | CI | met |
+| decimator_setup | at least 0 ns | 1844.7 ns | flow, slow and fast, 5% derate | CI | met |
+| decimator_hold | at least 0 ns | 0.209 ns | flow, slow and fast, 5% derate | CI | met |
+| integrator1_pole (own row) | at most 0.3% | 0.193% (ff) | extracted core | ota1 note | met |
+| comparator_ready (own row) | at most 50 ns | 5.94 ns (ss) | schematic | 1d737cf | met |
+| lost_packets, both rows (own) | 0 | 0 (the nine agreement runs and the four levels at tt) | extracted core | CI | met |
+| ota2_gain (own row) | at least 60 dB | 69.26 dB (ss) | schematic | 1d737cf | met |
+| phase_gap (own row) | at least 0.5 ns | 0.689 ns (ff) | schematic | CI | met |
+| comparator_hold (own row) | 0 | 0 (every corner, both bits) | schematic | CI | met |
+| wrong_packets, both rows (own) | 0 | 0 (the nine agreement runs and the four levels at tt) | extracted core | CI | met |
+
+In the CI run the six planted faults were caught: two in the drawn core by
+LVS, the comparator's ready gate by comparator_ready, ota2's output cascode
+by ota2_gain (6.78 dB at ss) and by sndr (the model's SNDR at ss fell to
 61.1 dB), and a missing comb delay by decimator_bench. The model's figures
 moved with the split characterisation (sndr 82.9 to 82.6 dB on one noise
 draw), and function_corners now reads the transistors' own error at all
-three levels rather than at level 0.5 alone. The model,
-the decimator, the DC transfer at thirteen levels, the mismatch runs and
-the corner crossings are in the datasheet.
+three levels rather than at level 0.5 alone. The model, the decimator, the
+DC transfer at thirteen levels, the mismatch runs and the corner crossings
+are in the datasheet.
 
 ## 3 Use
 
