@@ -67,7 +67,10 @@ set wr_singlescale
 set wr_vecnames
 
 * reset, 32 settling periods, 512 measured, half a period to spare
-tran 10n 2.1426m 0 100n
+* The step is held to 50 ns. With 100 ns one step at ss threw the held
+* StrongARM latch into balance and a packet came from the wrong reference
+* (note 'modulator_dc: a latch thrown by a long time step').
+tran 10n 2.1426m 0 50n
 
 * measured periods: from 36.25 periods to 548.25 periods
 meas tran idd_avg avg i(vdd) from=141.6u to=2.1416m

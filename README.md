@@ -158,7 +158,11 @@ place of trtol = 1 everywhere. That step was accepted after the thirteen
 transistor conditions of CI read no wrong or lost packet and densities
 within 0.01% of full scale of the trtol = 1 runs (note 'modulator_dc: a
 packet lost to the time step'); on the decks as CI writes them one
-condition lies 0.0137% away (section 4).
+condition lies 0.0137% away (section 4). The maximum step was since halved
+to 50 ns, because one 83 ns step threw the held comparator latch into
+balance and a packet came from the wrong reference. With 50 ns the
+thirteen conditions read no wrong or lost packet, for 15% more time points
+(note 'modulator_dc: a latch thrown by a long time step').
 
 The cost was cut without reducing any row, corner, level, sample or limit:
 
@@ -232,6 +236,10 @@ commit 0b58091 was made.
   step', section 'The comb on the deck as CI writes it'). The rows that use
   the densities keep wide margins (0.318% against 0.5%, 0.033% against
   1%). The comparison was not repeated with 32 settling periods.
+- The 50 ns maximum step of the transistor runs has not been compared with
+  trtol = 1 runs of the same circuit. Its thirteen conditions read no wrong
+  or lost packet and fit residuals a tenth of those at 100 ns (note
+  'modulator_dc: a latch thrown by a long time step').
 - sndr_stretch: the model reads 82.6 dB at ss against the stretch of 86 dB.
   The ideal second-order loop with one bit reads 84.5 dB at OSR 128, so the
   stretch waits for the resonator and a quieter first integrator. The row
